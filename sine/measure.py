@@ -1,0 +1,310 @@
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+
+MIN_POINTS = 64
+MIN_SWING = 1e-4
+HYSTERESIS = 0.1
+LEVEL_SHARE = 1 / 3
+PERIOD_SPREAD = 0.2
+THD_RAW_POINTS = 50
+THD_POINTS = 128
+
+
+class MeasureError(Exception):
+    pass
+
+
+def load_wrdata(path, count):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines()]
+    lines = [words for words in lines if words]
+    if not lines:
+        raise MeasureError(f"{path}: empty file")
+
+    # ngspice writes a line of vector names only with wr_vecnames set
+    columns = 2 * count
+    if not _numeric(lines[0][0]):
+        if len(lines[0]) != columns:
+            raise MeasureError(f"{path}: header has {len(lines[0])} columns, expected {columns}")
+        lines = lines[1:]
+    rows = []
+    for number, words in enumerate(lines, start=1):
+        if len(words) != columns:
+            raise MeasureError(f"{path}: data line {number} has {len(words)} columns, expected {columns}")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise MeasureError(f"{path}: data line {number} is not numeric") from None
+    if len(rows) < MIN_POINTS:
+        raise MeasureError(f"{path}: {len(rows)} points, at least {MIN_POINTS} needed")
+
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: NaN or infinite value")
+    time = data[:, 0]
+    for index in range(1, count):
+        if not np.allclose(data[:, 2 * index], time, rtol=1e-9, atol=0):
+            raise MeasureError(f"{path}: time columns of vectors 1 and {index + 1} differ")
+    if not np.all(np.diff(time) > 0):
+        raise MeasureError(f"{path}: time does not rise")
+    return (time, *(data[:, 2 * index + 1] for index in range(count)))
+
+
+def _numeric(word):
+    try:
+        float(word)
+    except ValueError:
+        return False
+    return True
+
+
+def _check(t, *signals):
+    t = np.asarray(t, dtype=float)
+    signals = [np.asarray(v, dtype=float) for v in signals]
+    if t.ndim != 1 or len(t) < MIN_POINTS:
+        raise MeasureError(f"record has {t.size} points, at least {MIN_POINTS} needed")
+    for v in signals:
+        if v.shape != t.shape:
+            raise MeasureError("time and signal differ in length")
+    if not all(np.all(np.isfinite(array)) for array in (t, *signals)):
+        raise MeasureError("record holds NaN or infinite values")
+    if not np.all(np.diff(t) > 0):
+        raise MeasureError("time does not rise")
+    return (t, *signals)
+
+
+def _tail(t, v):
+    keep = t >= t[-1] - LEVEL_SHARE * (t[-1] - t[0])
+    return v[keep]
+
+
+def crossings(t, v, level=None):
+    t, v = _check(t, v)
+    tail = _tail(t, v)
+    swing = tail.max() - tail.min()
+    if swing < MIN_SWING:
+        raise MeasureError(f"flat signal ({swing * 1e3:.3g} mV peak to peak at the end)")
+    if level is None:
+        level = (tail.max() + tail.min()) / 2
+
+    # a rising crossing counts once the signal has been below the band and then clears it
+    low = level - HYSTERESIS * swing
+    high = level + HYSTERESIS * swing
+    found = []
+    armed = False
+    below = v < level
+    last = -1
+    for index in range(len(v)):
+        if v[index] < low:
+            armed = True
+        if index > 0 and below[index - 1] and not below[index]:
+            last = index
+        if armed and v[index] > high and last > 0:
+            j = last
+            share = (level - v[j - 1]) / (v[j] - v[j - 1])
+            found.append(t[j - 1] + share * (t[j] - t[j - 1]))
+            armed = False
+            last = -1
+    return np.array(found)
+
+
+def _cycles(t, v, cycles, level=None):
+    edges = crossings(t, v, level)
+    if len(edges) < cycles + 1:
+        raise MeasureError(f"{max(len(edges) - 1, 0)} whole cycles, at least {cycles} needed")
+    edges = edges[-cycles - 1:]
+    periods = np.diff(edges)
+    middle = np.median(periods)
+    if np.any(np.abs(periods - middle) > PERIOD_SPREAD * middle):
+        raise MeasureError("irregular cycles in the measured window")
+    return edges
+
+
+def _extreme(t, v, index, sign):
+    if index == 0 or index == len(v) - 1:
+        return v[index]
+
+    # parabola through the sample and its neighbours, for coarse time steps
+    x = (t[index - 1:index + 2] - t[index]) / (t[index + 1] - t[index - 1])
+    y = v[index - 1:index + 2]
+    a, b, c = np.polyfit(x, y, 2)
+    if sign * a >= 0:
+        return v[index]
+    return max(sign * (c - b * b / (4 * a)), sign * v[index]) * sign
+
+
+def _cycle_amplitudes(t, v, edges):
+    amplitudes = []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = np.flatnonzero((t >= start) & (t <= stop))
+        if len(inside) < 4:
+            raise MeasureError("too few points in a cycle")
+        top = inside[np.argmax(v[inside])]
+        bottom = inside[np.argmin(v[inside])]
+        amplitudes.append((_extreme(t, v, top, 1) - _extreme(t, v, bottom, -1)) / 2)
+    return np.array(amplitudes), (edges[:-1] + edges[1:]) / 2
+
+
+def frequency(t, v, cycles=20):
+    edges = _cycles(t, v, cycles)
+    return cycles / (edges[-1] - edges[0])
+
+
+def _wrap(degrees):
+    return 180 - np.mod(180 - degrees, 360)
+
+
+def phase(t, v1, v2, cycles=20):
+    t, v1, v2 = _check(t, v1, v2)
+    first = _cycles(t, v1, cycles)
+    second = crossings(t, v2)
+    leads = []
+    for start, stop in zip(first[:-1], first[1:]):
+        inside = second[(second >= start) & (second < stop)]
+        if len(inside) != 1:
+            raise MeasureError(f"v2 crosses {len(inside)} times in one cycle of v1")
+        leads.append(360 * (inside[0] - start) / (stop - start))
+
+    # average about the circular mean so that leads near 180 degrees do not cancel
+    leads = np.array(leads)
+    centre = np.degrees(np.angle(np.mean(np.exp(1j * np.radians(leads)))))
+    return float(_wrap(centre + np.mean(_wrap(leads - centre))))
+
+
+def amplitude(t, v, cycles=20):
+    t, v = _check(t, v)
+    amplitudes, _ = _cycle_amplitudes(t, v, _cycles(t, v, cycles))
+    return float(np.mean(amplitudes))
+
+
+def steady(t, v, cycles=20):
+    t, v = _check(t, v)
+    amplitudes, middles = _cycle_amplitudes(t, v, _cycles(t, v, cycles))
+    slope = np.polyfit(middles, amplitudes, 1)[0]
+    return float(slope * (middles[-1] - middles[0]) / np.mean(amplitudes))
+
+
+def cycles90(t, v, start, final=None):
+    t, v = _check(t, v)
+    if final is None:
+        final = amplitude(t, v)
+    if not final > 0:
+        raise MeasureError("final amplitude is not positive")
+    rate = frequency(t, v)
+    edges = crossings(t, v)
+    amplitudes, middles = _cycle_amplitudes(t, v, edges)
+
+    reached = np.flatnonzero(amplitudes >= 0.9 * final)
+    if len(reached) == 0:
+        raise MeasureError("never reaches 90 % of the final amplitude")
+    index = reached[0]
+    if index == 0:
+        raise MeasureError("already at 90 % of the final amplitude in the first cycle")
+    share = (0.9 * final - amplitudes[index - 1]) / (amplitudes[index] - amplitudes[index - 1])
+    when = middles[index - 1] + share * (middles[index] - middles[index - 1])
+    if when < start:
+        raise MeasureError("reaches 90 % of the final amplitude before the start time")
+    return float((when - start) * rate)
+
+
+def thd(t, v, cycles=16, harmonics=range(2, 10)):
+    t, v = _check(t, v)
+    rate = frequency(t, v, cycles)
+    begin = t[-1] - cycles / rate
+    if begin < t[0]:
+        raise MeasureError("record shorter than the FFT window")
+    raw = np.count_nonzero(t >= begin)
+    if raw < THD_RAW_POINTS * cycles:
+        raise MeasureError(f"{raw} points in {cycles} cycles, at least {THD_RAW_POINTS} a cycle needed")
+    harmonics = list(harmonics)
+    count = THD_POINTS * cycles
+    if max(harmonics) * cycles >= count // 2:
+        raise MeasureError("too few points a cycle for the highest harmonic")
+
+    # uniform resampling over whole periods, endpoint excluded
+    grid = begin + np.arange(count) * (cycles / rate) / count
+    first = max(np.searchsorted(t, begin) - 3, 0)
+    spectrum = np.abs(np.fft.rfft(CubicSpline(t[first:], v[first:])(grid)))
+    fundamental = spectrum[cycles]
+    if fundamental <= 0:
+        raise MeasureError("no fundamental")
+    power = sum(spectrum[h * cycles] ** 2 for h in harmonics)
+    return float(100 * math.sqrt(power) / fundamental)
+
+
+def _supply_settled(t, vdd):
+    final = vdd[-1]
+    if not final > 0:
+        raise MeasureError("supply never rises")
+    return t[np.argmax(vdd >= 0.99 * final)]
+
+
+def _report(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def _osc(arguments):
+    t, v1, v2, vdd = load_wrdata(arguments.file, 3)
+    _report("phase_deg", phase(t, v1, v2))
+    _report("f_khz", frequency(t, v1) / 1e3)
+    first = amplitude(t, v1)
+    _report("v1_mv", first * 1e3)
+    second = amplitude(t, v2)
+    _report("v2_mv", second * 1e3)
+    _report("ratio", first / second)
+    _report("cycles90", cycles90(t, v1, _supply_settled(t, vdd), first))
+
+
+def _tune(arguments):
+    t, v1, v2 = load_wrdata(arguments.file, 2)
+    _report("f_khz", frequency(t, v1) / 1e3)
+    size = amplitude(t, v1) * 1e3
+    _report("v1_mv", size)
+    change = steady(t, v1)
+    _report("steady_pct", change * 100)
+    _report("phase_deg", phase(t, v1, v2))
+    if not arguments.amplitude_min <= size <= arguments.amplitude_max:
+        raise MeasureError(f"v1 amplitude {size:.4g} mV outside {arguments.amplitude_min:g} to {arguments.amplitude_max:g} mV")
+    if abs(change) > arguments.steady_max:
+        raise MeasureError(f"v1 amplitude changes by {change * 100:.3g} % over the measured cycles")
+
+
+def _thd(arguments):
+    t, v1 = load_wrdata(arguments.file, 1)
+    _report("thd_pct", thd(t, v1))
+    _report("f_khz", frequency(t, v1) / 1e3)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m sine.measure")
+    commands = parser.add_subparsers(dest="command", required=True)
+    osc = commands.add_parser("osc", help="v(v1) v(v2) v(vdd) from a supply ramp")
+    osc.add_argument("file")
+    osc.set_defaults(run=_osc)
+    tune = commands.add_parser("tune", help="v(v1) v(v2) from near balance")
+    tune.add_argument("file")
+    tune.add_argument("--amplitude-min", type=float, default=80, help="mV")
+    tune.add_argument("--amplitude-max", type=float, default=120, help="mV")
+    tune.add_argument("--steady-max", type=float, default=0.02, help="largest relative amplitude change")
+    tune.set_defaults(run=_tune)
+    distortion = commands.add_parser("thd", help="v(v1) over whole cycles")
+    distortion.add_argument("file")
+    distortion.set_defaults(run=_thd)
+    arguments = parser.parse_args(argv)
+    try:
+        arguments.run(arguments)
+    except MeasureError as error:
+        print(f"sine.measure {arguments.command}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
