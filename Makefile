@@ -1,0 +1,41 @@
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+BLOCKS := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
+
+.PHONY: all osc test pytest signoff blocks $(addprefix block-,$(BLOCKS)) clean
+
+all: osc
+
+# main job: whole oscillator at the typical corner from a supply ramp
+osc: build/osc/osc.txt
+	$(PYTHON) -m sine.measure osc build/osc/osc.txt
+	grep '^idd_ua = ' build/osc/osc.log
+	$(PYTHON) -m sine.plot build/osc/osc.txt build/osc/osc.png
+	@echo "plot: build/osc/osc.png"
+
+build/osc/osc.txt: benches/osc.sp cells/*.spice
+	mkdir -p build/osc
+	cd build/osc && ngspice -b ../../benches/osc.sp > osc.log 2>&1 || { tail -20 osc.log; exit 1; }
+	@if grep -Eiq '^(error|fatal)|timestep too small|no such vector' build/osc/osc.log; then grep -Ei '^(error|fatal)|timestep too small|no such vector' build/osc/osc.log; exit 1; fi
+
+# tests: extractor unit tests, then sign-off of every configuration
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+# block benches of the review findings, typical corner
+blocks: $(addprefix block-,$(BLOCKS))
+
+$(addprefix block-,$(BLOCKS)): block-%:
+	mkdir -p build/blocks/$*
+	cd build/blocks/$* && ngspice -b ../../../benches/blocks/$*.sp > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	@if grep -Eiq '^(error|fatal)|timestep too small|no such vector' build/blocks/$*/$*.log; then exit 1; fi
+	grep -E '^[a-z0-9_]+ += ' build/blocks/$*/$*.log
+
+clean:
+	rm -rf build

@@ -1,0 +1,82 @@
+cccta linearity at full swing at the thd point
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../../cells/cccta.spice
+.option num_threads=1
+.temp 27
+
+* itune near 200 khz in range h at the typical corner
+.param itune=0.7e-6 level=0.85 swing=0.1 f=200e3
+.csparam f={f}
+.csparam swing={swing}
+
+vdd vdd 0 1.8
+* bias sinks as the bias block gives them, through 10 meg and 1 pf
+iia ia 0 {itune / 4}
+rria ia 0 10meg
+cia ia 0 1p
+iib ib 0 {itune / 2}
+rrib ib 0 10meg
+cib ib 0 1p
+iibt ibt 0 {itune / 8}
+rribt ibt 0 10meg
+cibt ibt 0 1p
+iibl ibl 0 {itune / 8}
+rribl ibl 0 10meg
+cibl ibl 0 1p
+
+* conveyor: y swings, x and z held
+vyc yc 0 dc {level} sin({level} {swing} {f})
+vxc xc 0 {level}
+vzc zc 0 {level}
+vrc vrefc 0 {level}
+xconv vdd 0 yc xc zc vrefc ia ib ibt ibl vdd cccta
+
+* ota: z swings, x and y held
+vyo yo 0 {level}
+vxo xo 0 {level}
+vzo zo 0 dc {level} sin({level} {swing} {f})
+vro vrefo 0 {level}
+xota vdd 0 yo xo zo vrefo ia ib ibt ibl vdd cccta
+
+.control
+save i(vxc) i(vzc) i(vyo) v(yc)
+tran 12.5n 30u
+linearize i(vxc) i(vzc) i(vyo)
+
+* fourier sums over the last four cycles
+let w = 2 * pi * f
+let keep = time ge 10u
+let n = mean(keep)
+let base = 0
+foreach wave i(vxc) i(vzc) i(vyo)
+  let sig = $wave
+  let dc = mean(sig * keep) / n
+  let a1 = mean((sig - dc) * sin(w * time) * keep) * 2 / n
+  let b1 = mean((sig - dc) * cos(w * time) * keep) * 2 / n
+  let a2 = mean((sig - dc) * sin(2 * w * time) * keep) * 2 / n
+  let b2 = mean((sig - dc) * cos(2 * w * time) * keep) * 2 / n
+  let a3 = mean((sig - dc) * sin(3 * w * time) * keep) * 2 / n
+  let b3 = mean((sig - dc) * cos(3 * w * time) * keep) * 2 / n
+  let h1 = sqrt(a1 * a1 + b1 * b1)
+  let hd2 = 100 * sqrt(a2 * a2 + b2 * b2) / h1
+  let hd3 = 100 * sqrt(a3 * a3 + b3 * b3) / h1
+  let g1 = h1 / swing * 1e6
+  if base = 0
+    echo "hd2_x_pct = $&hd2"
+    echo "hd3_x_pct = $&hd3"
+    echo "gx_us = $&g1"
+  end
+  if base = 1
+    echo "hd2_z_pct = $&hd2"
+    echo "hd3_z_pct = $&hd3"
+    echo "gz_us = $&g1"
+  end
+  if base = 2
+    echo "hd2_ota_pct = $&hd2"
+    echo "hd3_ota_pct = $&hd3"
+    echo "gm_us = $&g1"
+  end
+  let base = base + 1
+end
+.endc
+.end

@@ -1,0 +1,47 @@
+piazza-sine oscillator started from a supply ramp
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/bias.spice
+.include ../cells/vcm.spice
+.include ../cells/cccta.spice
+.include ../cells/capbank.spice
+.include ../cells/agc.spice
+.include ../cells/buffer.spice
+.include ../cells/piazza_sine.spice
+.option num_threads=1
+
+.param vdd=1.8 itune=8e-6 range_h=1 f_target=0 iref=10e-6
+.param tramp=5e-6
+
+* expected frequency from the typical tuning law, for run length and step only
+.param fexp={880e3 * (itune / 8e-6) ** 0.6 * (range_h > 0.5 ? 1 : 0.25)}
+.csparam tstop={tramp + 300 / fexp}
+.csparam tstep={1 / (fexp * 100)}
+.csparam tavg={tramp + 280 / fexp}
+
+* supply and references, ramped together from rest
+vdd vdd 0 pwl(0 0 {tramp} {vdd})
+vss vss 0 0
+iitune 0 itune pwl(0 0 {tramp} {itune})
+ritune itune 0 10meg
+citune itune 0 1p
+iiref 0 iref pwl(0 0 {tramp} {iref})
+riref iref 0 10meg
+ciref iref 0 1p
+
+* range pin through 1 kohm with finite edges
+vrange rangesource 0 pwl(0 0 {tramp} {range_h * vdd})
+rrange rangesource range 1k
+
+xdut vdd vss itune iref range v1 v2 piazza_sine
+cload1 v1 0 5p
+cload2 v2 0 5p
+
+.control
+save v(v1) v(v2) v(vdd) i(vdd)
+tran $&tstep $&tstop 0 $&tstep
+meas tran idd_avg avg i(vdd) from=$&tavg to=$&tstop
+let idd_ua = -idd_avg * 1e6
+echo "idd_ua = $&idd_ua"
+wrdata osc.txt v(v1) v(v2) v(vdd)
+.endc
+.end

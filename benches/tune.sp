@@ -1,0 +1,43 @@
+piazza-sine frequency at one tuning current and range
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/bias.spice
+.include ../cells/vcm.spice
+.include ../cells/cccta.spice
+.include ../cells/capbank.spice
+.include ../cells/agc.spice
+.include ../cells/buffer.spice
+.include ../cells/piazza_sine.spice
+.option num_threads=1
+
+.param vdd=1.8 itune=8e-6 range_h=1 f_target=0 iref=10e-6
+.param cycles=250 points=100
+
+* expected frequency from the typical tuning law, for run length and step only
+.param fexp={880e3 * (itune / 8e-6) ** 0.6 * (range_h > 0.5 ? 1 : 0.25)}
+.csparam tstop={cycles / fexp}
+.csparam tstep={1 / (fexp * points)}
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+iitune 0 itune {itune}
+ritune itune 0 10meg
+citune itune 0 1p
+iiref 0 iref {iref}
+riref iref 0 10meg
+ciref iref 0 1p
+vrange rangesource 0 {range_h * vdd}
+rrange rangesource range 1k
+
+xdut vdd vss itune iref range v1 v2 piazza_sine
+cload1 v1 0 5p
+cload2 v2 0 5p
+
+* kick off the balance point instead of waiting for start-up from noise
+.ic v(xdut.y)={0.85 + 0.08}
+
+.control
+save v(v1) v(v2)
+tran $&tstep $&tstop 0 $&tstep
+wrdata tune.txt v(v1) v(v2)
+.endc
+.end
