@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 from scipy.interpolate import CubicSpline
+from scipy.optimize import least_squares
 
 MIN_POINTS = 64
 MIN_SWING = 1e-4
@@ -239,6 +240,102 @@ def thd(t, v, cycles=16, harmonics=range(2, 10)):
     return float(100 * math.sqrt(power) / fundamental)
 
 
+def tones(t, injection, count):
+    t, injection = _check(t, injection)
+    count = int(count)
+    if count < 2:
+        raise MeasureError("at least two tones are needed")
+    points = 1 << max(12, int(np.ceil(np.log2(len(t)))))
+    grid = np.linspace(t[0], t[-1], points)
+    samples = np.interp(grid, t, injection)
+    samples = (samples - samples.mean()) * np.hanning(points)
+
+    # zero-padded spectrum, peaks refined by a parabola through the log magnitudes
+    padded = 8 * points
+    spectrum = np.abs(np.fft.rfft(samples, padded))
+    step = 1 / (padded * (grid[1] - grid[0]))
+    found = []
+    for index in np.argsort(spectrum)[::-1]:
+        if len(found) == count:
+            break
+        if index == 0 or index == len(spectrum) - 1:
+            continue
+        if spectrum[index] < spectrum[index - 1] or spectrum[index] < spectrum[index + 1]:
+            continue
+        if any(abs(index - other) < 16 for other, _ in found):
+            continue
+        found.append((index, spectrum[index]))
+    if len(found) < count or min(size for _, size in found) < 0.1 * max(size for _, size in found):
+        raise MeasureError(f"injection holds fewer than {count} tones")
+    rates = []
+    for index, _ in sorted(found):
+        low, middle, high = np.log(spectrum[index - 1:index + 2])
+        shift = 0.5 * (low - high) / (low - 2 * middle + high)
+        rates.append((index + shift) * step)
+    if rates[0] * (t[-1] - t[0]) < 2:
+        raise MeasureError("record holds fewer than two periods of the lowest tone")
+
+    # the peaks are good to a part in a thousand, so fit the tones themselves for the loop gain's phase
+    centred = t - t.mean()
+
+    def residual(trial):
+        basis = _tone_basis(centred, trial)
+        return injection - basis @ np.linalg.lstsq(basis, injection, rcond=None)[0]
+
+    fitted = least_squares(residual, np.array(rates), x_scale=np.array(rates) * 1e-3)
+    if not fitted.success or np.any(np.abs(fitted.x / rates - 1) > 0.01):
+        raise MeasureError("tones do not fit the injection")
+    return fitted.x
+
+
+def _tone_basis(centred, rates):
+    columns = [np.ones_like(centred), centred / (centred[-1] - centred[0])]
+    for rate in rates:
+        columns += [np.cos(2 * np.pi * rate * centred), np.sin(2 * np.pi * rate * centred)]
+    return np.column_stack(columns)
+
+
+def loop_gain(t, driven, returned, count=4):
+    """Loop gain -returned/driven at each injected tone, for a series voltage injection."""
+    t, driven, returned = _check(t, driven, returned)
+
+    # uniform samples, so that ripple at the oscillation frequency does not leak into the fit
+    grid = np.linspace(t[0], t[-1], max(len(t), 4096))
+    driven = CubicSpline(t, driven)(grid)
+    returned = CubicSpline(t, returned)(grid)
+    t = grid
+    rates = tones(t, driven - returned, count)
+
+    # least squares on the tones with an offset and a drift
+    basis = _tone_basis(t - t.mean(), rates)
+    fits = np.linalg.lstsq(basis, np.column_stack([driven, returned]), rcond=None)[0]
+    first = fits[2::2, 0] - 1j * fits[3::2, 0]
+    second = fits[2::2, 1] - 1j * fits[3::2, 1]
+    if np.any(np.abs(first) == 0):
+        raise MeasureError("no signal at the driven side")
+    return rates, -second / first
+
+
+def phase_margin(rates, gains):
+    """Phase margin and crossover from loop gains at rising frequencies, interpolated in log f."""
+    rates = np.asarray(rates, dtype=float)
+    gains = np.asarray(gains, dtype=complex)
+    if len(rates) < 2 or len(rates) != len(gains) or np.any(np.diff(rates) <= 0):
+        raise MeasureError("tones must rise")
+    size = np.log(np.abs(gains))
+    angle = np.unwrap(np.angle(gains))
+    # the phase is read in (-360, 0] degrees at the lowest tone
+    angle -= 2 * np.pi * np.ceil(angle[0] / (2 * np.pi))
+    above = np.flatnonzero((size[:-1] >= 0) & (size[1:] < 0))
+    if len(above) != 1 or np.any(size[above[0] + 1:] >= 0):
+        raise MeasureError("loop gain does not cross unity once within the tones")
+    index = above[0]
+    share = size[index] / (size[index] - size[index + 1])
+    crossing = np.exp(np.log(rates[index]) + share * (np.log(rates[index + 1]) - np.log(rates[index])))
+    margin = 180 + np.degrees(angle[index] + share * (angle[index + 1] - angle[index]))
+    return float(margin), float(crossing)
+
+
 def _supply_settled(t, vdd):
     final = vdd[-1]
     if not final > 0:
@@ -282,6 +379,19 @@ def _thd(arguments):
     _report("f_khz", frequency(t, v1) / 1e3)
 
 
+def _agc(arguments):
+    t, driven, returned = load_wrdata(arguments.file, 2)
+    keep = t >= t[-1] - arguments.window * (t[-1] - t[0])
+    rates, gains = loop_gain(t[keep], driven[keep], returned[keep], arguments.tones)
+    for number, (rate, gain) in enumerate(zip(rates, gains), start=1):
+        _report(f"tone{number}_khz", rate / 1e3)
+        _report(f"tone{number}_gain_db", 20 * np.log10(abs(gain)))
+        _report(f"tone{number}_phase_deg", np.degrees(np.angle(gain)))
+    margin, crossing = phase_margin(rates, gains)
+    _report("crossover_khz", crossing / 1e3)
+    _report("pm_deg", margin)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sine.measure")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -294,6 +404,11 @@ def main(argv=None):
     tune.add_argument("--amplitude-max", type=float, default=120, help="mV")
     tune.add_argument("--steady-max", type=float, default=0.02, help="largest relative amplitude change")
     tune.set_defaults(run=_tune)
+    loop = commands.add_parser("agc", help="v(ctrli) v(ctrlo) around a series tone injection")
+    loop.add_argument("file")
+    loop.add_argument("--tones", type=int, default=4, help="number of injected tones")
+    loop.add_argument("--window", type=float, default=0.5, help="share of the record, from its end, that is analysed")
+    loop.set_defaults(run=_agc)
     distortion = commands.add_parser("thd", help="v(v1) over whole cycles")
     distortion.add_argument("file")
     distortion.set_defaults(run=_thd)

@@ -467,3 +467,116 @@ def test_cli_osc_refuses_a_dead_supply(tmp_path):
     t = timebase(rate, 40)
     code, figures, reason = run("osc", write(tmp_path / "osc.txt", t, tone(t, rate), tone(t, rate, lead=-90), 0 * t))
     assert code != 0 and "cycles90" not in figures and "supply" in reason
+
+
+# amplitude loop gain
+
+LOOP_TONES = np.array([2, 4, 8, 16]) * 900e3 / 320
+
+
+def known_loop(rates, crossover=20e3, margin=60.0):
+    # |L| falls as 1/f and its phase is linear in log f, so interpolation between tones is exact
+    size = crossover / rates
+    angle = -180 + margin + 25 * np.log2(rates / crossover)
+    return size * np.exp(1j * np.radians(angle))
+
+
+def injected(gains, rates=LOOP_TONES, ripple=0.01, periods=2.5, points=40000, seed=5):
+    t = np.sort(np.random.default_rng(seed).uniform(0, periods / rates[0], points))
+    injection = np.zeros_like(t)
+    returned = 0.9 + 0.01 * t / t[-1] + ripple * np.sin(2 * np.pi * 900e3 * t)
+    for rate, gain in zip(rates, gains):
+        # x = inj / (1 + L) and y = -L x at each tone
+        driven_part = 0.004 / (1 + gain) * np.exp(2j * np.pi * rate * t)
+        injection += 0.004 * np.sin(2 * np.pi * rate * t)
+        returned += np.imag(-gain * driven_part)
+    return t, returned + injection, returned
+
+
+def test_tones_found():
+    t, driven, returned = injected(known_loop(LOOP_TONES))
+    assert measure.tones(t, driven - returned, 4) == pytest.approx(LOOP_TONES, rel=2e-3)
+
+
+def test_loop_gain_recovers_each_tone():
+    gains = known_loop(LOOP_TONES)
+    t, driven, returned = injected(gains)
+    rates, found = measure.loop_gain(t, driven, returned, 4)
+    assert rates == pytest.approx(LOOP_TONES, rel=2e-3)
+    assert np.abs(found) == pytest.approx(np.abs(gains), rel=0.01)
+    assert np.angle(found / gains, deg=True) == pytest.approx(np.zeros(4), abs=0.5)
+
+
+@pytest.mark.parametrize("margin", [30.0, 60.0, 75.0])
+def test_phase_margin_of_known_loop(margin):
+    gains = known_loop(LOOP_TONES, margin=margin)
+    assert measure.phase_margin(LOOP_TONES, gains) == pytest.approx((margin, 20e3), rel=1e-6)
+
+
+def test_phase_margin_from_injection():
+    t, driven, returned = injected(known_loop(LOOP_TONES))
+    margin, crossing = measure.phase_margin(*measure.loop_gain(t, driven, returned, 4))
+    assert margin == pytest.approx(60, abs=0.5)
+    assert crossing == pytest.approx(20e3, rel=0.01)
+
+
+def test_gain_doubled_moves_crossover():
+    margin, crossing = measure.phase_margin(LOOP_TONES, 2 * known_loop(LOOP_TONES))
+    assert crossing == pytest.approx(40e3, rel=1e-6)
+    assert margin == pytest.approx(60 + 25, abs=1e-6)
+
+
+def test_swapped_sides_fail():
+    t, driven, returned = injected(known_loop(LOOP_TONES))
+    rates, gains = measure.loop_gain(t, returned, driven, 4)
+    with pytest.raises(MeasureError):
+        measure.phase_margin(rates, gains)
+
+
+def test_inverted_return_reads_unstable():
+    # a sign slip in the return path turns the margin of 60 degrees into -120
+    t, driven, returned = injected(-known_loop(LOOP_TONES))
+    rates, gains = measure.loop_gain(t, driven, returned, 4)
+    margin, _ = measure.phase_margin(rates, gains)
+    assert margin == pytest.approx(-120, abs=1)
+
+
+def test_loop_gain_needs_every_tone():
+    t, driven, returned = injected(known_loop(LOOP_TONES[:2]), rates=LOOP_TONES[:2])
+    with pytest.raises(MeasureError):
+        measure.loop_gain(t, driven, returned, 4)
+
+
+def test_loop_gain_needs_two_periods():
+    t, driven, returned = injected(known_loop(LOOP_TONES), periods=1.2)
+    with pytest.raises(MeasureError):
+        measure.loop_gain(t, driven, returned, 4)
+
+
+def test_loop_gain_rejects_nan():
+    t, driven, returned = injected(known_loop(LOOP_TONES))
+    driven[100] = np.nan
+    with pytest.raises(MeasureError):
+        measure.loop_gain(t, driven, returned, 4)
+
+
+def test_phase_margin_without_crossing():
+    with pytest.raises(MeasureError):
+        measure.phase_margin(LOOP_TONES, 0.1 * known_loop(LOOP_TONES))
+
+
+def test_agc_command(tmp_path):
+    t, driven, returned = injected(known_loop(LOOP_TONES), periods=5)
+    code, figures, _ = run("agc", write(tmp_path / "agc.txt", t, driven, returned))
+    assert code == 0
+    assert figures["pm_deg"] == pytest.approx(60, abs=0.5)
+    assert figures["crossover_khz"] == pytest.approx(20, rel=0.01)
+
+
+def test_agc_command_on_truncated_record(tmp_path):
+    t, driven, returned = injected(known_loop(LOOP_TONES), periods=5)
+    path = write(tmp_path / "agc.txt", t, driven, returned)
+    path.write_text("\n".join(path.read_text().splitlines()[:500]) + "\n")
+    code, figures, _ = run("agc", path)
+    assert code != 0
+    assert "pm_deg" not in figures
