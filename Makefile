@@ -3,12 +3,16 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BLOCKS := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 
-.PHONY: all osc test pytest signoff blocks $(addprefix block-,$(BLOCKS)) clean
+.PHONY: all deps osc test pytest signoff blocks $(addprefix block-,$(BLOCKS)) clean
 
 all: osc
 
+# python packages that the extractors, plots and tests import
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
+
 # main job: whole oscillator at the typical corner from a supply ramp
-osc: build/osc/osc.txt
+osc: deps build/osc/osc.txt
 	$(PYTHON) -m sine.measure osc build/osc/osc.txt
 	grep '^idd_ua = ' build/osc/osc.log
 	$(PYTHON) -m sine.plot build/osc/osc.txt build/osc/osc.png
@@ -22,10 +26,10 @@ build/osc/osc.txt: benches/osc.sp cells/*.spice
 # tests: extractor unit tests, then sign-off of every configuration
 test: pytest signoff
 
-pytest:
+pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: deps
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 # block benches of the review findings, typical corner

@@ -13,7 +13,7 @@ piazza-sine oscillator started from a supply ramp
 .param tramp=5e-6
 
 * expected frequency from the typical tuning law, for run length and step only
-.param fexp={880e3 * (itune / 8e-6) ** 0.6 * (range_h > 0.5 ? 1 : 0.25)}
+.param fexp={690e3 * (itune / 8e-6) ** 0.55 * (range_h > 0.5 ? 1 : 0.25)}
 .csparam tstop={tramp + 300 / fexp}
 .csparam tstep={1 / (fexp * 100)}
 .csparam tavg={tramp + 280 / fexp}

@@ -12,9 +12,9 @@ from sine import measure  # noqa: E402
 DECK = ROOT / "benches" / "tune.sp"
 
 # typical tuning law of range H, f = F_REF (I / I_REF) ** EXPONENT, and range L a quarter of it
-F_REF = 880e3
+F_REF = 690e3
 I_REF = 8e-6
-EXPONENT = 0.6
+EXPONENT = 0.55
 ITUNE_MIN = 0.5e-6
 ITUNE_MAX = 32e-6
 

@@ -13,7 +13,7 @@ piazza-sine frequency at one tuning current and range
 .param cycles=250 points=100
 
 * expected frequency from the typical tuning law, for run length and step only
-.param fexp={880e3 * (itune / 8e-6) ** 0.6 * (range_h > 0.5 ? 1 : 0.25)}
+.param fexp={690e3 * (itune / 8e-6) ** 0.55 * (range_h > 0.5 ? 1 : 0.25)}
 .csparam tstop={cycles / fexp}
 .csparam tstep={1 / (fexp * points)}
 

@@ -14,9 +14,6 @@ vddref vddref 0 {vdd}
 iia ia 0 {itune/4}
 ria ia 0 10meg
 cia ia 0 1p
-iib ib 0 {itune/2}
-rib ib 0 10meg
-cib ib 0 1p
 iibt ibt 0 {itune/8}
 ribt ibt 0 10meg
 cibt ibt 0 1p
@@ -28,7 +25,7 @@ rivcm ivcm 0 10meg
 civcm ivcm 0 1p
 
 xref vddref 0 x vref ivcm loopo loopi vcm
-xcore vdd 0 y x z vref ia ib ibt ibl vdd cccta
+xcore vdd 0 y x z vref ia ibt ibl vdd cccta
 
 * integrator nodes, left to the core's own dc loop
 cy y 0 10p

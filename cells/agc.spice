@@ -1,48 +1,69 @@
-* amplitude loop: two-peak detector, integrator and steering pair
-
 .subckt agc VDD VSS V1 IBA IAGC IDET RANGE IBT IBL CTRLO CTRLI
 
 * range select, RANGE high is range H
 xrangep range_n RANGE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrangen range_n RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* divider, 18 equal units
-xdiv1 VDD tap17 VSS sky130_fd_pr__res_high_po_0p35 l=100 $ 94 kohm a unit, 1 ua at 1.8 v
-xdiv2 tap17 tap16 VSS sky130_fd_pr__res_high_po_0p35 l=100
-xdiv3 tap16 tap15 VSS sky130_fd_pr__res_high_po_0p35 l=100
-xdiv4 tap15 tap14 VSS sky130_fd_pr__res_high_po_0p35 l=100
-xdiv5 tap14 tap13 VSS sky130_fd_pr__res_high_po_0p35 l=100
-xdiv6 tap13 tap12 VSS sky130_fd_pr__res_high_po_0p35 l=100
-xdiv7 tap12 tap11 VSS sky130_fd_pr__res_high_po_0p35 l=100
-xdiv8 tap11 tap10 VSS sky130_fd_pr__res_high_po_0p35 l=100
-xdiv9 tap10 tap9 VSS sky130_fd_pr__res_high_po_0p35 l=100
-xdiv10 tap9 tap8 VSS sky130_fd_pr__res_high_po_0p35 l=100
-xdiv11 tap8 tap7 VSS sky130_fd_pr__res_high_po_0p35 l=100
-xdiv12 tap7 tap6 VSS sky130_fd_pr__res_high_po_0p35 l=100
-xdiv13 tap6 tap5 VSS sky130_fd_pr__res_high_po_0p35 l=100
-xdiv14 tap5 tap4 VSS sky130_fd_pr__res_high_po_0p35 l=100
-xdiv15 tap4 tap3 VSS sky130_fd_pr__res_high_po_0p35 l=100
-xdiv16 tap3 tap2 VSS sky130_fd_pr__res_high_po_0p35 l=100
-xdiv17 tap2 tap1 VSS sky130_fd_pr__res_high_po_0p35 l=100
-xdiv18 tap1 VSS VSS sky130_fd_pr__res_high_po_0p35 l=100
+* divider, 36 equal units
+xdiv1 VDD tap35 VSS sky130_fd_pr__res_high_po_0p35 l=50 $ 47 kohm a unit, 1 ua at 1.8 v
+xdiv2 tap35 tap34 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xdiv3 tap34 tap33 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xdiv4 tap33 tap32 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xdiv5 tap32 tap31 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xdiv6 tap31 tap30 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xdiv7 tap30 tap29 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xdiv8 tap29 tap28 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xdiv9 tap28 tap27 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xdiv10 tap27 tap26 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xdiv11 tap26 tap25 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xdiv12 tap25 tap24 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xdiv13 tap24 tap23 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xdiv14 tap23 tap22 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xdiv15 tap22 tap21 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xdiv16 tap21 tap20 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xdiv17 tap20 tap19 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xdiv18 tap19 tap18 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xdiv19 tap18 tap17 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xdiv20 tap17 tap16 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xdiv21 tap16 tap15 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xdiv22 tap15 tap14 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xdiv23 tap14 tap13 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xdiv24 tap13 tap12 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xdiv25 tap12 tap11 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xdiv26 tap11 tap10 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xdiv27 tap10 tap9 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xdiv28 tap9 tap8 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xdiv29 tap8 tap7 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xdiv30 tap7 tap6 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xdiv31 tap6 tap5 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xdiv32 tap5 tap4 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xdiv33 tap4 tap3 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xdiv34 tap3 tap2 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xdiv35 tap2 tap1 VSS sky130_fd_pr__res_high_po_0p35 l=50
+xdiv36 tap1 VSS VSS sky130_fd_pr__res_high_po_0p35 l=50
 
 * detector bias from IDET
 xdet IDET IDET VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four units, lvt keeps IDET above 0.6 v
+* The chargers' sinks are limited to IDET/16. Unlimited, the top charger drove its hold
+* 0.2 v past V1 during the supply ramp, which the droop takes thousands of cycles to undo.
+xlimp limit_gate IDET VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ IDET/16
+xlimd limit_gate limit_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * top peak
-* The pair compares V1 with the held top. Its output drives a small sink whose
-* current is mirrored into the hold, so the charger is off while V1 is below the hold.
+* The sink under top_out is mirrored into the hold, so the charger is off while V1
+* is below the hold and pre-positioned near conduction when it is not.
 xtoptail top_tail IDET VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 ua, half of IDET
 xtopin top_mirror V1 top_tail VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small gate charge against a 1 pf hold
 xtopfb top_out top_hold top_tail VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtopmd top_mirror top_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, so the sink below is a small fraction
 xtopmo top_out top_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtopsink top_drive top_out VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=1.3 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ about 50 na at balance, light load on top_out
-xtopdd top_drive top_drive VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtopchg top_hold top_drive VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 20 na at balance, so the hold does not overshoot
+xtopsink top_drive top_out top_limit VSS sky130_fd_pr__nfet_01v8 w=0.55 l=1.3 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ about 50 na at balance, light load on top_out
+xtoplim top_limit limit_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 125 na at most
+xtopdd top_drive top_drive VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtopchg top_hold top_drive VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 20 na at balance, so the hold does not overshoot
 xtopcap top_hold VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pf
 xtopcapl top_hold top_switch sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6 $ 3 pf more in range L
-xtopsw top_switch range_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtopsw top_switch range_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * bottom peak
 * The hold capacitor returns to VDD, so at power-up the hold starts high and the
@@ -52,69 +73,119 @@ xbotfb bottom_mirror bottom_hold bottom_tail VDD sky130_fd_pr__pfet_01v8_lvt w=4
 xbotin bottom_out V1 bottom_tail VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbotmd bottom_mirror bottom_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbotmo bottom_out bottom_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbotchg bottom_hold bottom_out VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=1.3 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ about 50 na at balance
+xbotchg bottom_hold bottom_out bottom_limit VSS sky130_fd_pr__nfet_01v8 w=0.55 l=1.3 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ about 50 na at balance
+xbotlim bottom_limit limit_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 125 na at most
 xbotcap bottom_hold VDD sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pf
 xbotcapl bottom_hold bottom_switch sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6 $ 3 pf more in range L
-xbotsw bottom_switch RANGE VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbotsw bottom_switch RANGE VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * agc bias
 xagc IAGC IAGC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=8 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eight units of IAGC/8
 xagcn agc_sink IAGC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xagcnd agc_sink agc_sink VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ IAGC/4
+xscalep scale_n IAGC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xscalend scale_n scale_n VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ IAGC/8
+xscalen scale_p scale_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ IAGC/64
+xscalepd scale_p scale_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * droop, about IAGC/1000 on each hold
-xdroopn droop_p agc_sink VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=8 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ IAGC/58
-xdroopp droop_p droop_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdroopb bottom_hold droop_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ IAGC/1100
-xdroopc droop_n droop_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdroopnd droop_n droop_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdroopt top_hold droop_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=8 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ IAGC/840
+xdroopb bottom_hold scale_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ IAGC/760
+xdroopc droop_n scale_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdroopnd droop_n droop_n VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdroopt top_hold droop_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ IAGC/1160
 
-* amplitude error, half the held difference against tap5 and tap3
-xsensetail sense_top IAGC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ IAGC/2
-xsensea side1 top_hold sense_top VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 um2 for offset
-xsenseb side2 tap5 sense_top VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsensetailb sense_bottom IAGC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ IAGC/2
-xsensec side1 tap3 sense_bottom VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsensed side2 bottom_hold sense_bottom VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* top idle monitor
+* Each charge pulse lifts top_idle. If V1 stops reaching the hold for 20 to 50 cycles,
+* as after power-up or a fall in amplitude, top_idle sinks and turns on a droop about 20 times larger.
+xtopmon top_idle top_drive VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ copy of the charger
+xtopdn top_idle droop_n top_idle_mid VSS sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ half the droop, two in series
+xtopdns top_idle_mid droop_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xtopidc top_idle VSS sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ 15 ff
+xtopbs top_boost_src scale_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.66 l=8 ad=0.77 as=0.77 pd=5.9 ps=5.9 $ IAGC/48
+xtopbe top_boost top_idle top_boost_src VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtopbd top_boost top_boost VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtopbo top_hold top_boost VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* bottom idle monitor
+xbotmon bottom_idle bottom_out VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=1.3 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ copy of the charger
+xbotup bottom_idle scale_p bottom_idle_mid VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ half the droop, two in series
+xbotups bottom_idle_mid scale_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbotidc bottom_idle VDD sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ 15 ff, to VDD so the monitor starts idle at power-up
+xbotbs bottom_boost_src agc_sink VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=6.6 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ IAGC/48
+xbotbe bottom_boost bottom_idle bottom_boost_src VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbotbd bottom_boost bottom_boost VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbotbo bottom_hold bottom_boost VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* amplitude error, half the held difference against tap9 and tap5
+* The error amplifier runs at IAGC/32 a pair. Its side loads are nine times wider than
+* the copies into CTRLO, which sets the integrator gain while every mirror stays large.
+xsensetail sense_top scale_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ IAGC/32
+xsensea side1 top_hold sense_top VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 64 um2 for offset
+xsenseb side2 tap9 sense_top VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsensetailb sense_bottom scale_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ IAGC/32
+xsensec side1 tap5 sense_bottom VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsensed side2 bottom_hold sense_bottom VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * side loads, the diode on side2 carries the proportional path
-xside1e side1 IAGC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ IAGC/4 extra sets the proportional gain near 1/3
-xside2e side2 IAGC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xside1 side1 side1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ density close to the conveyor, so the zero tracks w0
-xside2 side2 side2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xside1 side1 side1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=18 mult=9 m=9 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ nine copies wide
+xside2 side2 side2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=18 mult=9 m=9 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* integrator, side currents divided by 44 into CTRLO
-xint1 CTRLO side1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=18.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1/44 of side1
-xint2 pump side2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=18.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpumpd pump pump VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpumpo CTRLO pump VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* integrator into CTRLO
+xint1 int1_drain side1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=18 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 54 um2, its mismatch is an input offset
+xint2 int2_drain side2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=18 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xint1c CTRLO tap12 int1_drain VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, both copies see the same drain voltage
+xint2c pump tap12 int2_drain VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpumpa pump_top pump_top VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 128 um2, its mismatch is an input offset
+xpumpb pump pump pump_top VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpumpc pump_out pump_top VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpumpd CTRLO pump pump_out VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xintcap CTRLO side2 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85 $ 5 pf, bottom plate on the zero diode
 xintcapl CTRLO integ_switch sky130_fd_pr__cap_mim_m3_1 w=86.45 l=86.45 $ 15 pf more in range L
-xintsw integ_switch range_n side2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xintsw integ_switch range_n side2 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* low clamp at tap7
-* Only the part of the clamp pair current above low_excess's sink reaches CTRLO,
-* so the clamp leaks nothing inside the window.
+* low clamp at tap14
+* Only the part of the clamp pair current above the threshold sink reaches the
+* diode and its mirror into CTRLO, so the clamp leaks nothing inside the window.
 xlowtail low_tail IAGC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ IAGC/4, well above the integrator current
 xlowa low_excess CTRLO low_tail VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlowb VSS tap7 low_tail VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlowb VSS tap14 low_tail VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlowth low_excess agc_sink VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=2 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ IAGC/16 threshold
-xlowd low_excess low_excess CTRLO VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlowd low_excess low_excess VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlowc low_mirror low_excess VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ l=2 for a pA leak at 85 c
+* Off-state devices that face CTRLO or a hold are regular pfet, because an lvt one
+* leaks about 2 na at 85 c in ff, more than the integrator or the droop current.
+xlowp low_mirror low_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlowo CTRLO low_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* high clamp at tap11
-xhightail high_tail agc_sink VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ IAGC/4
-xhigha high_excess CTRLO high_tail VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xhighb VDD tap11 high_tail VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xhighth high_excess IAGC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ IAGC/16 threshold
-xhighd high_excess high_excess CTRLO VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* high clamp at tap22
+* The pair sinks straight from CTRLO. Its small tail keeps the leak at the
+* operating point, 0.2 v below tap22, under 1 % of the integrator current.
+xhightail high_tail agc_sink VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=4.4 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ IAGC/32, four times the integrator current
+xhigha CTRLO CTRLO high_tail VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhighb VDD tap22 high_tail VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* slew boost
+* The integrator alone takes about 100 cycles to cross from the low clamp to the balance
+* point. While side1 carries less than a quarter of its share, a current four times the integrator's
+* lifts CTRLO, fading out at tap16 so that it never pushes past the balance point.
+xsatup sat_up side1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.12 l=9 ad=0.32 as=0.32 pd=2.82 ps=2.82 $ 1/12 of side1
+xsatupt sat_up scale_p sat_up_mid VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ a quarter of that, two in series
+xsatupts sat_up_mid scale_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbstups boost_up_src agc_sink VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=4.4 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ IAGC/32
+xbstupe boost_up_en sat_up boost_up_src VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbstupt boost_up_bot top_idle boost_up_en VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off while the top hold is idle
+xbstupb boost_up_bot bottom_idle boost_up VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off while the bottom hold is idle
+xbstupd boost_up boost_up VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbstupo boost_split boost_up VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbstupq CTRLO CTRLO boost_split VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fades out above tap16
+xbstupr VSS tap16 boost_split VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * steering pair, tail IBA
-xiba IBA IBA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeps IBA near VDD-0.6 v at 8 ua
-xibac steer_diode IBA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsteerd steer_diode steer_diode VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 mult=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsteert steer_tail steer_diode VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 mult=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide for 0.15 v of headroom at 8 ua
-xsteerb IBT tap9 steer_tail VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 mult=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion up to 4 ua a side
+xiba IBA IBA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 mult=4 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ keeps IBA near VDD-0.7 v at 8 ua, l=4 for a 1 % copy
+xibac steer_diode IBA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 mult=4 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsteerd steer_diode steer_diode VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 mult=2 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsteert steer_tail steer_diode VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 mult=2 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide for 0.15 v of headroom at 8 ua
+xsteerb IBT tap18 steer_tail VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 mult=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion up to 4 ua a side
 xsteerl IBL CTRLI steer_tail VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 mult=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * wire loads

@@ -1,4 +1,4 @@
-.subckt bias VDD VSS ITUNE IREF IA IB IBA IAGC IBUF1 IBUF2 IVCM IDET
+.subckt bias VDD VSS ITUNE IREF IA IBA IAGC IBUF1 IBUF2 IVCM IDET
 
 * Every branch is one unit stack, a long 4/8 device under a wide 32/1 cascode with the same gate.
 * The cascode holds the long device's drain near 0.1 to 0.2 V, so an output stays within 1 % from
@@ -12,10 +12,6 @@ xtune tune_mid ITUNE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 mult=8 m=8 ad=1.16 
 * ia, ITUNE/4
 xiac IA ITUNE ia_mid VSS sky130_fd_pr__nfet_01v8 w=32 l=1 mult=2 m=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ cascode unit
 xia ia_mid ITUNE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 mult=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror unit
-
-* ib, ITUNE/2
-xibc IB ITUNE ib_mid VSS sky130_fd_pr__nfet_01v8 w=32 l=1 mult=4 m=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ cascode unit
-xib ib_mid ITUNE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 mult=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror unit
 
 * iba, ITUNE/4
 xibac IBA ITUNE iba_mid VSS sky130_fd_pr__nfet_01v8 w=32 l=1 mult=2 m=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ cascode unit

@@ -1,12 +1,12 @@
 .subckt piazza_sine VDD VSS ITUNE IREF RANGE V1 V2
 
 * bias and references
-xbias VDD VSS ITUNE IREF ia ib iba iagc ibuf1 ibuf2 ivcm idet bias
+xbias VDD VSS ITUNE IREF ia iba iagc ibuf1 ibuf2 ivcm idet bias
 xref VDD VSS x vref ivcm xdrive xdrive vcm
 
 * oscillator core
 * op carries +gm v2 for a later current output and is parked on VDD.
-xcore VDD VSS y x z vref ia ib ibt ibl VDD cccta
+xcore VDD VSS y x z vref ia ibt ibl VDD cccta
 xbank VDD VSS y z RANGE capbank
 
 * amplitude loop

@@ -5,12 +5,14 @@ amplitude loop detector, steering direction and power-up rest
 .temp 27
 
 .param vdd=1.8 itune=8e-6 tramp=5e-6 idet=2e-6
+.csparam iba_nominal={itune / 4}
 
 * supply from rest
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 
 * bias currents sunk from the pins
-* IBA and IAGC reach 0.06 uA, so their shunt is 1 Gohm: 10 Meg would draw more than IAGC itself.
+* The shunt on IBA and IAGC is 1 Gohm, because 10 Meg at 1.2 v would draw more
+* than IAGC itself at ITUNE 0.5 uA.
 iiba iba 0 pwl(0 0 {tramp} {itune / 4})
 riba iba 0 1g
 ciba iba 0 1p
@@ -30,24 +32,24 @@ vin v1source 0 sin(0.4 0.1 200e3)
 rin v1source v1 100
 
 * IBT and IBL loads, the diodes of cccta
-vibt ibtload ibt 0
-xibt ibtload ibtload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-vibl ibload ibl 0
-xibl ibload ibload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vibt ibt_load ibt 0
+xibt ibt_load ibt_load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vibl ibl_load ibl 0
+xibl ibl_load ibl_load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 xagc vdd 0 v1 iba iagc idet range ibt ibl ctrl ctrl agc
 
 .control
-save v(xagc.top_hold) v(xagc.bottom_hold) v(xagc.tap5) v(xagc.tap3) v(ctrl) i(vibt) i(vibl)
+save v(xagc.top_hold) v(xagc.bottom_hold) v(xagc.tap9) v(xagc.tap5) v(ctrl) i(vibt) i(vibl)
 
 * held amplitude at 200 kHz, range H, ITUNE 8 uA
 tran 20n 300u 0 20n uic
 meas tran top avg v(xagc.top_hold) from=200u to=300u
 meas tran bottom avg v(xagc.bottom_hold) from=200u to=300u
-meas tran tap5 avg v(xagc.tap5) from=200u to=300u
-meas tran tap3 avg v(xagc.tap3) from=200u to=300u
+meas tran tapref avg v(xagc.tap9) from=200u to=300u
+meas tran tapmid avg v(xagc.tap5) from=200u to=300u
 let held_200k_mv = 500 * (top - bottom)
-let ref_mv = 500 * (tap5 - tap3)
+let ref_mv = 500 * (tapref - tapmid)
 print held_200k_mv ref_mv
 
 * 800 kHz
@@ -76,29 +78,30 @@ alter @iiagc[pwl] = [ 0 0 5e-6 1e-6 ]
 alter @vin[sin] = [ 0.5 0 200e3 ]
 tran 20n 100u 0 20n uic
 meas tran top avg v(xagc.top_hold) from=90u to=100u
+set top_dc = $&top
 alter @vin[sin] = [ 0.3 0 200e3 ]
 tran 20n 100u 0 20n uic
 meas tran bottom avg v(xagc.bottom_hold) from=90u to=100u
-let held_dc_mv = 500 * (top - bottom)
+let held_dc_mv = 500 * ($top_dc - bottom)
 print held_dc_mv
 
 * steering direction at 200 kHz
 alter @vin[sin] = [ 0.4 0.11 200e3 ]
-tran 40n 1.5m 0 40n uic
-meas tran ibt avg i(vibt) from=1.45m to=1.5m
-let ibt_share_110 = ibt / 2e-6
+tran 40n 3m 0 40n uic
+meas tran ibt avg i(vibt) from=2.95m to=3m
+let ibt_share_110 = ibt / iba_nominal
 print ibt_share_110
 alter @vin[sin] = [ 0.4 0.09 200e3 ]
 tran 40n 400u 0 40n uic
 meas tran ibt avg i(vibt) from=350u to=400u
-let ibt_share_90 = ibt / 2e-6
+let ibt_share_90 = ibt / iba_nominal
 print ibt_share_90
 
 * power-up with V1 flat
 alter @vin[sin] = [ 0.4 0 200e3 ]
 tran 20n 40u 0 20n uic
 meas tran ibt avg i(vibt) from=35u to=40u
-let ibt_share_start = ibt / 2e-6
+let ibt_share_start = ibt / iba_nominal
 print ibt_share_start
 .endc
 .end

@@ -7,8 +7,11 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 CELL = HERE.parent.parent / "cells" / "cccta.spice"
 
-# the degeneration devices of the ota pair work in triode on purpose, and op is parked on vdd
-EXEMPT = {"xmk1", "xmk2", "xmop", "xmro"}
+# the degeneration devices and the slice clamp work in triode on purpose, and op is parked on vdd
+EXEMPT = ("xmk", "xmjo", "xmop", "xmro")
+
+# a device carrying less than this is switched off by the slice knee and has no headroom to keep
+OFF_AMPS = 10e-9
 
 HEAD = """\
 cccta operating point and headroom at itune 32 ua
@@ -23,28 +26,25 @@ cccta operating point and headroom at itune 32 ua
 
 vdd vdd 0 {vdd}
 
-* bias sinks as the bias block gives them, through 10 meg and 1 pf
+* bias sinks as the bias block gives them, through the 1 g and 1 pf of a cascoded mirror
 iia ia 0 {itune / 4}
-ria ia 0 10meg
+ria ia 0 1g
 cia ia 0 1p
-iib ib 0 {itune / 2}
-rib ib 0 10meg
-cib ib 0 1p
 iibt ibt 0 {itune / 8}
-ribt ibt 0 10meg
+ribt ibt 0 1g
 cibt ibt 0 1p
 iibl ibl 0 {itune / 8}
-ribl ibl 0 10meg
+ribl ibl 0 1g
 cibl ibl 0 1p
 iivcm ivcm 0 10e-6
-rivcm ivcm 0 10meg
+rivcm ivcm 0 1g
 civcm ivcm 0 1p
 
 * real x and vref, y and z held in quadrature about vref once the rest point has settled
 xref vdd 0 x vref ivcm xdrive xdrive vcm
 by y 0 v = v(vref) + {swing} * sin(2 * pi * {f} * (time - 10u)) * (time > 10u)
 bz z 0 v = v(vref) - {swing} * cos(2 * pi * {f} * (time - 10u)) * (time > 10u)
-xc vdd 0 y x z vref ia ib ibt ibl vdd cccta
+xc vdd 0 y x z vref ia ibt ibl vdd cccta
 """
 
 
@@ -65,29 +65,34 @@ def main():
     saves = []
     for name, model in found:
         device = f"@m.xc.{name}.m{model}"
-        saves += [f"{device}[vds]", f"{device}[vdsat]"]
+        saves += [f"{device}[vds]", f"{device}[vdsat]", f"{device}[id]"]
     lines.append("save v(x) v(vref) v(y) v(z)")
-    for index in range(0, len(saves), 4):
-        lines.append("save " + " ".join(saves[index:index + 4]))
+    for index in range(0, len(saves), 3):
+        lines.append("save " + " ".join(saves[index:index + 3]))
     lines.append("tran 2n 15u 0 2n")
     lines.append("meas tran vx find v(x) at=9.9u")
     lines.append("meas tran vref find v(vref) at=9.9u")
     lines.append('echo "vx_v = $&vx"')
     lines.append('echo "vref_v = $&vref"')
-    lines.append("let worst_rest = 10")
-    lines.append("let worst_swing = 10")
+    lines.append("let worst_rest = 1e4")
+    lines.append("let worst_swing = 1e4")
+    lines.append("let off = 0")
     for name, model in found:
         device = f"@m.xc.{name}.m{model}"
         lines.append(f"let margin = (abs({device}[vds]) - abs({device}[vdsat])) * 1e3")
+        lines.append(f"let current = abs({device}[id])")
         lines.append(f"meas tran {name}_rest find margin at=9.9u")
         lines.append(f"meas tran {name}_swing min margin from=11u to=15u")
+        lines.append(f"meas tran {name}_id find current at=9.9u")
         lines.append(f'echo "{name}_rest_mv = $&{name}_rest"')
         lines.append(f'echo "{name}_swing_mv = $&{name}_swing"')
-        if name not in EXEMPT:
-            lines.append(f"if {name}_rest < worst_rest\n  let worst_rest = {name}_rest\nend")
-            lines.append(f"if {name}_swing < worst_swing\n  let worst_swing = {name}_swing\nend")
+        if not name.startswith(EXEMPT):
+            lines.append(f"if {name}_id < {OFF_AMPS:g}\n  let off = off + 1\nelse")
+            lines.append(f"  if {name}_rest < worst_rest\n    let worst_rest = {name}_rest\n  end")
+            lines.append(f"  if {name}_swing < worst_swing\n    let worst_swing = {name}_swing\n  end\nend")
     lines.append('echo "worst_rest_mv = $&worst_rest"')
     lines.append('echo "worst_swing_mv = $&worst_swing"')
+    lines.append('echo "off_devices = $&off"')
     lines += [".endc", ".end", ""]
     (HERE / "headroom.sp").write_text("\n".join(lines))
     return 0

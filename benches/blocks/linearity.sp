@@ -5,38 +5,39 @@ cccta linearity at full swing at the thd point
 .temp 27
 
 * itune near 200 khz in range h at the typical corner
-.param itune=0.7e-6 level=0.85 swing=0.1 f=200e3
+.param itune=0.9e-6 level=0.79 swing=0.1 f=200e3
 .csparam f={f}
 .csparam swing={swing}
 
 vdd vdd 0 1.8
-* bias sinks as the bias block gives them, through 10 meg and 1 pf
+* bias sinks as the bias block gives them, through the 1 g and 1 pf of a cascoded mirror
+.subckt sinks ia ibt ibl
 iia ia 0 {itune / 4}
-rria ia 0 10meg
+ria ia 0 1g
 cia ia 0 1p
-iib ib 0 {itune / 2}
-rrib ib 0 10meg
-cib ib 0 1p
 iibt ibt 0 {itune / 8}
-rribt ibt 0 10meg
+ribt ibt 0 1g
 cibt ibt 0 1p
 iibl ibl 0 {itune / 8}
-rribl ibl 0 10meg
+ribl ibl 0 1g
 cibl ibl 0 1p
+.ends sinks
 
 * conveyor: y swings, x and z held
 vyc yc 0 dc {level} sin({level} {swing} {f})
 vxc xc 0 {level}
 vzc zc 0 {level}
 vrc vrefc 0 {level}
-xconv vdd 0 yc xc zc vrefc ia ib ibt ibl vdd cccta
+xbiasc iac ibtc iblc sinks
+xconv vdd 0 yc xc zc vrefc iac ibtc iblc vdd cccta
 
 * ota: z swings, x and y held
 vyo yo 0 {level}
 vxo xo 0 {level}
 vzo zo 0 dc {level} sin({level} {swing} {f})
 vro vrefo 0 {level}
-xota vdd 0 yo xo zo vrefo ia ib ibt ibl vdd cccta
+xbiaso iao ibto iblo sinks
+xota vdd 0 yo xo zo vrefo iao ibto iblo vdd cccta
 
 .control
 save i(vxc) i(vzc) i(vyo) v(yc)

@@ -1,0 +1,61 @@
+piazza-sine amplitude loop gain on the running oscillator
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/bias.spice
+.include ../cells/vcm.spice
+.include ../cells/cccta.spice
+.include ../cells/capbank.spice
+.include ../cells/agc.spice
+.include ../cells/buffer.spice
+.option num_threads=1
+
+.param vdd=1.8 itune=8e-6 range_h=1 f_target=0 iref=10e-6
+.param inject=2e-3
+
+* expected frequency from the typical tuning law, for tones, run length and step only
+.param fexp={690e3 * (itune / 8e-6) ** 0.55 * (range_h > 0.5 ? 1 : 0.25)}
+.param tsettle={150 / fexp}
+.param fbase={fexp / 80}
+.csparam tstop={330 / fexp}
+.csparam tstep={1 / (fexp * 100)}
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+iitune 0 itune {itune}
+ritune itune 0 10meg
+citune itune 0 1p
+iiref 0 iref {iref}
+riref iref 0 10meg
+ciref iref 0 1p
+vrange rangesource 0 {range_h * vdd}
+rrange rangesource range 1k
+
+* the macro as in its top level, with the amplitude loop cut between ctrlo and ctrli
+xbias vdd vss itune iref ia iba iagc ibuf1 ibuf2 ivcm idet bias
+xref vdd vss x vref ivcm xdrive xdrive vcm
+xcore vdd vss y x z vref ia ibt ibl vdd cccta
+xbank vdd vss y z range capbank
+xloop vdd vss v1 iba iagc idet range ibt ibl ctrlo ctrli agc
+xbuf1 vdd vss y v1 ibuf1 buffer
+xbuf2 vdd vss z v2 ibuf2 buffer
+cwv1 v1 vss 30f
+cwv2 v2 vss 20f
+cwvref vref vss 30f
+cload1 v1 0 5p
+cload2 v2 0 5p
+
+* Series voltage injection into ctrli, which is a gate only, so the voltage loop gain is the
+* whole loop gain. Four tones from f0/80 to f0/10 start once the loop has settled, and the
+* post fits each of them over the last 160 cycles.
+vinj1 ctrli inj1 dc 0 sin(0 {inject} {fbase} {tsettle})
+vinj2 inj1 inj2 dc 0 sin(0 {inject} {2 * fbase} {tsettle})
+vinj3 inj2 inj3 dc 0 sin(0 {inject} {4 * fbase} {tsettle})
+vinj4 inj3 ctrlo dc 0 sin(0 {inject} {8 * fbase} {tsettle})
+
+.ic v(y)={0.79 + 0.08}
+
+.control
+save v(ctrli) v(ctrlo) v(v1)
+tran $&tstep $&tstop 0 $&tstep
+wrdata agc.txt v(ctrli) v(ctrlo)
+.endc
+.end
