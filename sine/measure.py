@@ -207,9 +207,10 @@ def cycles90(t, v, start, final=None):
         raise MeasureError("never reaches 90 % of the final amplitude")
     index = reached[0]
     if index == 0:
-        raise MeasureError("already at 90 % of the final amplitude in the first cycle")
-    share = (0.9 * final - amplitudes[index - 1]) / (amplitudes[index] - amplitudes[index - 1])
-    when = middles[index - 1] + share * (middles[index] - middles[index - 1])
+        when = middles[0]
+    else:
+        share = (0.9 * final - amplitudes[index - 1]) / (amplitudes[index] - amplitudes[index - 1])
+        when = middles[index - 1] + share * (middles[index] - middles[index - 1])
     if when < start:
         raise MeasureError("reaches 90 % of the final amplitude before the start time")
     return float((when - start) * rate)
@@ -336,11 +337,11 @@ def phase_margin(rates, gains):
     return float(margin), float(crossing)
 
 
-def _supply_settled(t, vdd):
+def _supply_start(t, vdd):
     final = vdd[-1]
     if not final > 0:
         raise MeasureError("supply never rises")
-    return t[np.argmax(vdd >= 0.99 * final)]
+    return t[np.argmax(vdd >= 0.01 * final)]
 
 
 def _report(name, value):
@@ -356,7 +357,9 @@ def _osc(arguments):
     second = amplitude(t, v2)
     _report("v2_mv", second * 1e3)
     _report("ratio", first / second)
-    _report("cycles90", cycles90(t, v1, _supply_settled(t, vdd), first))
+    # counted from rest, where the supply ramp begins, so a start that is quick enough to finish
+    # inside the ramp still reads as a positive count
+    _report("cycles90", cycles90(t, v1, _supply_start(t, vdd), first))
 
 
 def _tune(arguments):

@@ -145,6 +145,15 @@ def test_cycles90_against_given_final():
         measure.cycles90(t, v, 0.0, final=0.2)
 
 
+def test_cycles90_within_the_first_cycle():
+    # a record that starts at full swing reaches 90 % in its first whole cycle, which runs
+    # from the second rising crossing to the third because the first one is not armed
+    rate = 200e3
+    t = timebase(rate, 40)
+    v = tone(t, rate)
+    assert measure.cycles90(t, v, 0.0) == pytest.approx(1.5, abs=0.02)
+
+
 def test_cycles90_refuses_a_start_after_the_rise():
     rate = 200e3
     t = timebase(rate, 150)
@@ -368,8 +377,8 @@ def osc_file(path, sizes=(0.1, 0.1), lead=90.0, cycles=150):
     size = sizes[1] / (1 + np.exp(-(t - ramp - 40 / rate) / (4 / rate)))
     second = LEVEL + size * np.sin(2 * np.pi * rate * t - np.radians(lead))
 
-    # the supply counts as settled at 99 % of the ramp, a tenth of a cycle early
-    return write(path, t, first, second, supply), expected + 0.1
+    # the count starts where the supply passes 1 % of its final value, a tenth of a cycle in
+    return write(path, t, first, second, supply), expected + 10 - 0.1
 
 
 @pytest.mark.parametrize("sizes", [(0.1, 0.08), (0.08, 0.1)])
