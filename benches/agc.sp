@@ -9,7 +9,7 @@ piazza-sine amplitude loop gain on the running oscillator
 .option num_threads=1
 
 .param vdd=1.8 itune=8e-6 range_h=1 f_target=0 iref=10e-6
-.param inject=2e-3
+.param inject=0.5e-3
 
 * expected frequency from the typical tuning law, for tones, run length and step only
 .param fexp={690e3 * (itune / 8e-6) ** 0.55 * (range_h > 0.5 ? 1 : 0.25)}

@@ -50,8 +50,8 @@ xlimp limit_gate IDET VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.15 as=0
 xlimd limit_gate limit_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * top peak
-* The sink under top_out is mirrored into the hold, so the charger is off while V1
-* is below the hold and pre-positioned near conduction when it is not.
+* The sink under top_out is mirrored into the hold. At balance the charger carries about
+* 20 na, so it turns on within millivolts of the peak and stays off below it.
 xtoptail top_tail IDET VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 ua, half of IDET
 xtopin top_mirror V1 top_tail VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small gate charge against a 1 pf hold
 xtopfb top_out top_hold top_tail VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -67,7 +67,7 @@ xtopsw top_switch range_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.5
 
 * bottom peak
 * The hold capacitor returns to VDD, so at power-up the hold starts high and the
-* detector pulls it down to the bottom of V1 within a few cycles.
+* detector pulls it down to the bottom of V1 within about 10 us.
 xbottail bottom_tail IDET VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 ua, half of IDET
 xbotfb bottom_mirror bottom_hold bottom_tail VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbotin bottom_out V1 bottom_tail VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -88,18 +88,20 @@ xscalend scale_n scale_n VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32
 xscalen scale_p scale_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ IAGC/64
 xscalepd scale_p scale_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* droop, about IAGC/1000 on each hold
-xdroopb bottom_hold scale_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ IAGC/760
+* droop, about IAGC/300 on each hold
+* A droop of 3 to 4 mv a cycle lets the holds follow the loop's own amplitude swings. At
+* a third of that the holds lagged and cost 20 degrees of phase margin.
+xdroopb bottom_hold scale_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=7 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ IAGC/270
 xdroopc droop_n scale_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdroopnd droop_n droop_n VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdroopt top_hold droop_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ IAGC/1160
+xdroopt top_hold droop_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=4.6 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ IAGC/300
 
 * top idle monitor
 * Each charge pulse lifts top_idle. If V1 stops reaching the hold for 20 to 50 cycles,
-* as after power-up or a fall in amplitude, top_idle sinks and turns on a droop about 20 times larger.
+* as after power-up or a fall in amplitude, top_idle sinks and turns on a droop about 6 times larger.
 xtopmon top_idle top_drive VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ copy of the charger
-xtopdn top_idle droop_n top_idle_mid VSS sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ half the droop, two in series
-xtopdns top_idle_mid droop_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xtopdn top_idle droop_n top_idle_mid VSS sky130_fd_pr__nfet_01v8 w=0.55 l=4.6 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ half the droop, two in series
+xtopdns top_idle_mid droop_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=4.6 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xtopidc top_idle VSS sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ 15 ff
 xtopbs top_boost_src scale_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.66 l=8 ad=0.77 as=0.77 pd=5.9 ps=5.9 $ IAGC/48
 xtopbe top_boost top_idle top_boost_src VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -108,8 +110,8 @@ xtopbo top_hold top_boost VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.2
 
 * bottom idle monitor
 xbotmon bottom_idle bottom_out VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=1.3 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ copy of the charger
-xbotup bottom_idle scale_p bottom_idle_mid VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ half the droop, two in series
-xbotups bottom_idle_mid scale_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbotup bottom_idle scale_p bottom_idle_mid VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=7 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ half the droop, two in series
+xbotups bottom_idle_mid scale_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=7 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbotidc bottom_idle VDD sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ 15 ff, to VDD so the monitor starts idle at power-up
 xbotbs bottom_boost_src agc_sink VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=6.6 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ IAGC/48
 xbotbe bottom_boost bottom_idle bottom_boost_src VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -117,7 +119,7 @@ xbotbd bottom_boost bottom_boost VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29
 xbotbo bottom_hold bottom_boost VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * amplitude error, half the held difference against tap9 and tap5
-* The error amplifier runs at IAGC/32 a pair. Its side loads are nine times wider than
+* The error amplifier runs at IAGC/32 a pair. Its side loads are twelve times wider than
 * the copies into CTRLO, which sets the integrator gain while every mirror stays large.
 xsensetail sense_top scale_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ IAGC/32
 xsensea side1 top_hold sense_top VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 64 um2 for offset
@@ -127,12 +129,12 @@ xsensec side1 tap5 sense_bottom VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 
 xsensed side2 bottom_hold sense_bottom VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * side loads, the diode on side2 carries the proportional path
-xside1 side1 side1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=18 mult=9 m=9 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ nine copies wide
-xside2 side2 side2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=18 mult=9 m=9 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xside1 side1 side1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=9 mult=12 m=12 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ twelve copies wide
+xside2 side2 side2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=9 mult=12 m=12 ad=0.44 as=0.44 pd=3.58 ps=3.58
 
 * integrator into CTRLO
-xint1 int1_drain side1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=18 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 54 um2, its mismatch is an input offset
-xint2 int2_drain side2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=18 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xint1 int1_drain side1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=9 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ small, so the side nodes stay fast for the proportional path
+xint2 int2_drain side2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=9 ad=0.44 as=0.44 pd=3.58 ps=3.58
 xint1c CTRLO tap12 int1_drain VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, both copies see the same drain voltage
 xint2c pump tap12 int2_drain VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpumpa pump_top pump_top VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 128 um2, its mismatch is an input offset
@@ -157,18 +159,18 @@ xlowc low_mirror low_excess VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0
 xlowp low_mirror low_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlowo CTRLO low_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* high clamp at tap22
+* high clamp at tap23
 * The pair sinks straight from CTRLO. Its small tail keeps the leak at the
-* operating point, 0.2 v below tap22, under 1 % of the integrator current.
-xhightail high_tail agc_sink VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=4.4 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ IAGC/32, four times the integrator current
+* operating point, 0.25 v below tap23, near 10 pa, a 0.2 mv amplitude error.
+xhightail high_tail agc_sink VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=8.8 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ IAGC/64, twice the integrator current
 xhigha CTRLO CTRLO high_tail VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xhighb VDD tap22 high_tail VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhighb VDD tap23 high_tail VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * slew boost
 * The integrator alone takes about 100 cycles to cross from the low clamp to the balance
 * point. While side1 carries less than a quarter of its share, a current four times the integrator's
 * lifts CTRLO, fading out at tap16 so that it never pushes past the balance point.
-xsatup sat_up side1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.12 l=9 ad=0.32 as=0.32 pd=2.82 ps=2.82 $ 1/12 of side1
+xsatup sat_up side1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=9 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ 1/12 of side1
 xsatupt sat_up scale_p sat_up_mid VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ a quarter of that, two in series
 xsatupts sat_up_mid scale_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbstups boost_up_src agc_sink VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=4.4 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ IAGC/32

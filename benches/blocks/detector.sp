@@ -87,8 +87,8 @@ print held_dc_mv
 
 * steering direction at 200 kHz
 alter @vin[sin] = [ 0.4 0.11 200e3 ]
-tran 40n 3m 0 40n uic
-meas tran ibt avg i(vibt) from=2.95m to=3m
+tran 50n 6m 0 50n uic
+meas tran ibt avg i(vibt) from=5.9m to=6m
 let ibt_share_110 = ibt / iba_nominal
 print ibt_share_110
 alter @vin[sin] = [ 0.4 0.09 200e3 ]
