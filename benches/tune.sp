@@ -10,7 +10,7 @@ piazza-sine frequency at one tuning current and range
 .option num_threads=1
 
 .param vdd=1.8 itune=8e-6 range_h=1 f_target=0 iref=10e-6
-.param cycles=250 points=100
+.param cycles=400 points=100
 
 * expected frequency from the typical tuning law, for run length and step only
 .param fexp={690e3 * (itune / 8e-6) ** 0.55 * (range_h > 0.5 ? 1 : 0.25)}
@@ -32,8 +32,8 @@ xdut vdd vss itune iref range v1 v2 piazza_sine
 cload1 v1 0 5p
 cload2 v2 0 5p
 
-* kick off the balance point instead of waiting for start-up from noise
-.ic v(xdut.y)={0.85 + 0.08}
+* kick y off its rest point instead of waiting for start-up from noise
+.ic v(xdut.y)={0.79 + 0.08}
 
 .control
 save v(v1) v(v2)

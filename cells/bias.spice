@@ -35,8 +35,8 @@ xbuf2 buf2_mid IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 mult=5 m=5 ad=1.16 a
 xvcmc IVCM IREF vcm_mid VSS sky130_fd_pr__nfet_01v8 w=32 l=1 mult=10 m=10 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ cascode unit
 xvcm vcm_mid IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 mult=10 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror unit
 
-* idet, IREF/5
-xdetc IDET IREF det_mid VSS sky130_fd_pr__nfet_01v8 w=32 l=1 mult=2 m=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ cascode unit
-xdet det_mid IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 mult=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror unit
+* idet, 3 iref/5, so the detectors keep their loop gain at 1.6 mhz
+xdetc IDET IREF det_mid VSS sky130_fd_pr__nfet_01v8 w=32 l=1 mult=6 m=6 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ cascode unit
+xdet det_mid IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 mult=6 m=6 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror unit
 
 .ends bias
