@@ -17,6 +17,7 @@ I_REF = 8e-6
 EXPONENT = 0.55
 ITUNE_MIN = 0.5e-6
 ITUNE_MAX = 32e-6
+CYCLES = 250
 
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
                     r"undefined parameter|unable to open|is not a valid", re.I | re.M)
@@ -77,7 +78,9 @@ def search(f_target, range_h, vdd, points):
     itune = law(f_target, range_h)
     for step in range(2):
         itune = min(max(itune, ITUNE_MIN), ITUNE_MAX)
-        parameters = {"vdd": vdd, "itune": itune, "range_h": range_h, "f_target": f_target, "points": points}
+        # the first run only finds the frequency, so it takes the coarse step
+        parameters = {"vdd": vdd, "itune": itune, "range_h": range_h, "f_target": f_target,
+                      "cycles": CYCLES, "points": points if step else 100}
         t, v1, v2 = simulate(folder / f"step{step}", header, netlist, parameters)
         rate = measure.frequency(t, v1)
         print(f"step{step}_itune_ua = {itune * 1e6:.6g}", flush=True)

@@ -4,7 +4,7 @@ amplitude loop detector, steering direction and power-up rest
 .option num_threads=1
 .temp 27
 
-.param vdd=1.8 itune=8e-6 tramp=5e-6 idet=2e-6
+.param vdd=1.8 itune=8e-6 tramp=5e-6 idet=6e-6
 .csparam iba_nominal={itune / 4}
 
 * supply from rest
