@@ -67,6 +67,8 @@ while k < points - 1
   if (gain[k] - 1) * (gain[k+1] - 1) <= 0 & gain[k] <> gain[k+1]
     let share = ln(gain[k]) / (ln(gain[k]) - ln(gain[k+1]))
     let margin = 180 + phase[k] + share * (phase[k+1] - phase[k])
+    * cph slips a whole turn near 2 mhz with this load although the gain falls smoothly, so read the margin modulo 360
+    let margin = margin - 360 * floor((margin + 180) / 360)
     if margin < pm_deg
       let pm_deg = margin
       let ugf = frequency[k] * (frequency[k+1] / frequency[k]) ^ share
