@@ -11,7 +11,13 @@ With Y swinging 100 mV about X at 200 kHz and ITUNE 0.7 uA (the THD point at the
 corner), the X current of the first-cut conveyor had 12.4 % HD3 and 17 % HD2 (``linearity``
 bench). The translinear pair is in weak inversion there, so its X current follows a sinh law
 instead of the square law that makes a class-AB pair linear. The same sizing has no headroom at
-ITUNE 32 uA. Status: open, see the attempts below.
+ITUNE 32 uA. Fix: the conveyor is split into two slices. A slice near moderate inversion (nfet
+1/3, pfet 2/1) carries the low end, and above a knee current its bias spills into a
+weak-inversion slice sized for the headroom at 32 uA. Each slice has its own
+Krummenacher-Joehl pair with tails from the same bias, so gm Rx stays near 1. The X current HD3
+is now 2.2 % at the typical THD point (ITUNE 0.9 uA) and the THD of V1 is 0.42 to 1.27 % over
+the five corners (thd bench). The THD stretch row of 0.5 % is still missed, mostly by HD2 from the
+low slice's n and p imbalance.
 
 Conveyor headroom at ITUNE 32 uA
 --------------------------------
@@ -20,7 +26,10 @@ At ITUNE 32 uA the top current source of the conveyor stack (xmat) and its botto
 were 84 and 49 mV into triode at rest, and the OTA tails 231 mV (``headroom`` bench). The
 first-cut oscillator did not start at 32 uA. The lvt diode pair at 8 uA per branch leaves too
 little of the supply for the two sources, and the OTA tails carry 32 uA each in a 8/2 device.
-Status: open with the conveyor attempts.
+The amplitude and loss pairs (2/2 at 4 uA) pushed their tail node up to VDD, so no negative
+conductance was left. Fix: the two-slice conveyor above, with 24/1 pairs on 16/2 tails. The worst
+device keeps 94 mV above Vdsat with the swing at the typical corner, and the oscillator runs at
+32 uA at every corner.
 
 X level of the references block
 -------------------------------
@@ -61,3 +70,71 @@ troughs, where the switch's drain junction and reverse channel conduct and add 4
 loss at 85 C for a millisecond or more. No keeper is added, because a keeper in series with
 3 C_H would load Y and Z with loss at every frequency. Benches that start from rest do not see
 the effect.
+
+Bias mirror ratios set by width
+-------------------------------
+
+Mirror ratios first set by device width missed by up to 30 % (a 2.6 to 1 ratio came out 2 to 1),
+because the kit's models are binned by width. Every ratio in the conveyor is now a count of equal
+units.
+
+Block bench bias
+----------------
+
+The first linearity bench fed both of its conveyor instances from one set of sinks, so each got
+half its bias, and its 10 Mohm shunts drew about 0.13 uA from pins near 1.3 V against an IA of
+0.175 uA. Block benches now give each instance its own sinks with the 1 Gohm and 1 pF of a
+cascoded mirror. The macro benches keep 10 Mohm on ITUNE and IREF as the source impedance of the
+bench.
+
+Peak detector
+-------------
+
+A symmetric OTA in the top detector read 6 mV above the peak because drain-induced barrier
+lowering in its output mirror made the output current too large. It is now a five-transistor OTA
+with a small sink mirrored into the hold. Chargers that carried 0.25 uA at balance overshot the
+hold by 3 to 5 mV at 50 and 200 kHz, so their balance current is now 20 to 50 nA. At ff, 85 C the
+lvt pfets leaked 2 nA with no gate drive and pushed the holds past the peak, so every off-state
+device facing a hold or the integrator output is a regular-threshold device.
+
+Amplitude loop start-up
+-----------------------
+
+After the supply ramp the bottom hold kept a low value of V1 from mid-ramp, so the loop read
+180 mV for about 20 us and wound toward the loss pair. The bottom hold capacitor now returns to
+VDD, the charger current is limited to IDET/16, and idle monitors switch in a faster droop for a
+hold that V1 no longer reaches. A release of the integrator to full IBT while a hold was idle
+locked the loop at 193 mV and was removed. Slew boosts in both directions made the loop burst
+with a period near 100 us, so only a gated upward boost is kept.
+
+Amplitude loop clamps and margin
+--------------------------------
+
+The low clamp never conducted because its pair tail sat only one Vsg above the integrator
+output, and the high clamp's regular-threshold pfet needed about 1 V to conduct. The low clamp
+now rectifies into an nMOS diode mirrored into the output and the high clamp is an nMOS pair
+sinking from the output. The margin first read 27 to 30 degrees because large side loads put a
+20 to 50 kHz pole on the proportional node and a droop of 1 mV a cycle left the holds slew
+limited. Smaller side loads and three times the droop give 60 to 82 degrees over the corners.
+
+Detector bias at the top of range H
+-----------------------------------
+
+At ITUNE 32 uA the typical frequency is 1.58 MHz, where detectors biased from 2 uA lost their
+loop gain and read low, so V1 grew to about 270 mV. IDET is now 3/5 of IREF (6 uA) and V1 holds
+104.9 mV there.
+
+Amplitude at the ends of the tuning range
+-----------------------------------------
+
+The tune bench refuses a frequency unless V1 holds 80 to 120 mV steadily. At ITUNE 0.5 uA the
+amplitude loop at ss still drifts by about 2.5 % over the last 20 of 400 cycles, at ff, 85 C it
+settles near 68 mV because leakage adds to the small droop current, and at 32 uA in range L at ff
+it settles at 124 to 131 mV. Status: open, on the pending list.
+
+Loop-gain reading of the X buffer
+---------------------------------
+
+With the two-slice conveyor as its load, the continuous phase of the X buffer's loop gain slipped
+a whole turn near 2 MHz, where the gain falls smoothly, and the bench printed -283 degrees for a
+margin of 77 degrees. The bench now reads the margin modulo 360.

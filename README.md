@@ -49,7 +49,64 @@ amplitude pair (negative conductance on Y) and an equal loss pair.
 | RANGE | digital in | 1 selects range H (200 to 800 kHz), 0 selects range L (50 to 200 kHz) |
 | V1, V2 | analog out | buffered quadrature outputs, 5 pF each, V1 leads V2 |
 
-RESULTS_TABLE
+## Results
+
+Every figure below comes from the schematic (transistor netlists with junction areas and
+estimated wire loads), from one run of `signoff run signoff/piazza_sine.toml` on 2026-12-25 over
+the five corners of the limits (tt; ss at 1.71 V, 0 and 85 C; ff at 1.89 V, 0 and 85 C), except
+the vcm_pm figures, which come from `signoff sim signoff/piazza_sine.toml vcm --corner ff_cold`
+and the later CI run after a fix to how that bench reads its margin. No layout is drawn yet and
+the model is not built, so no figure comes from an extracted layout or from the model.
+
+| Row | Limit | tt | Over the corners run | Source | Status |
+|---|---|---|---|---|---|
+| function_tt (V1 lead, ITUNE 8 uA, range H) | 80 to 100 deg | 88.6 | tt only | schematic, osc | met |
+| function | 80 to 100 deg | 88.6 | 87.0 to 89.8 | schematic, osc | met |
+| range_l_low (f at 0.5 uA, range L) | at most 50 kHz | 36.1 | 28.2 to 45.8 | schematic, tune | pending: amplitude not settled at ss, 68.8 mV at ff_hot |
+| range_l_high (f at 32 uA, range L) | at least 200 kHz | 416.7 | 332 to 507 | schematic, tune | pending: amplitude 124 to 131 mV at ff |
+| range_h_low (f at 0.5 uA, range H) | at most 200 kHz | 136.9 | 107 to 173 | schematic, tune | pending: amplitude not settled at ss, 67.7 mV at ff_hot |
+| range_h_high (f at 32 uA, range H) | at least 800 kHz | 1578.9 | 1270.6 to 1883.5 | schematic, tune | met |
+| phase (error at 800 kHz, 3 seeds a corner) | at most 2 deg | 1.68 | 0.18 to 2.67, 6 of 15 above | schematic, quad | pending |
+| ratio (V1/V2 at 800 kHz) | 0.8 to 1.25 | 1.00 | 0.99 to 1.12 | schematic, quad | met |
+| amplitude (V1, ITUNE 8 uA) | 80 to 120 mV | 99.8 | 94.6 to 105.0 | schematic, osc | met |
+| thd (V1 at 200 kHz, range H) | at most 1.5 % | 0.73 | 0.42 to 1.27 | schematic, thd | met |
+| thd_stretch | at most 0.5 % | 0.73 | 0.42 to 1.27 | schematic, thd | missed (stretch) |
+| startup (cycles90, 3 seeds a corner) | at most 100 cycles | 3.9 to 4.0 | 2.3 to 4.4 | schematic, osc | met |
+| loop_pm (amplitude loop, 3 seeds a corner) | at least 45 deg | 64 to 67 | 60.0 to 82.2 | schematic, agc | met |
+| vcm_pm (X buffer) | at least 60 deg | 79.8 | 76.1 at ff_cold | schematic, vcm | met, see the CI run |
+| supply (ITUNE 32 uA, range H) | at most 750 uA | 329.3 | tt only | schematic, osc | met |
+| model_freq | at most 5 % | | | model not built | pending |
+| noise_stretch | at most -110 dBc/Hz | | | model not built | not measured (stretch) |
+
+cycles90 is counted from rest, where the supply ramp begins, so a start that finishes inside the
+5 us ramp still reads as a positive count. The tune bench refuses a frequency unless V1 holds 80
+to 120 mV and its amplitude changes by less than 2 % over the measured cycles, so the range rows
+above are pending on the amplitude, not on the frequency.
+
+### Block benches at the typical corner
+
+| Bench | Finding | Figures |
+|---|---|---|
+| headroom | settled operating point at ITUNE 32 uA, 110 mV swing | worst Vds - Vdsat 230 mV at rest, 94 mV with the swing, 13 low-slice devices off by design |
+| linearity | conveyor and OTA at full swing, ITUNE 0.9 uA, 200 kHz | X current HD3 2.2 %, HD2 1.7 %; Z current HD3 1.7 %; OTA HD3 0.10 % |
+| detector | held amplitude against a 100 mV sine | 96.3 mV at 200 kHz, 99.6 mV at 800 kHz, 103.1 mV at 50 kHz in range L, 103.9 mV on DC |
+| switch | bank switch and capacitance | 18.9 ohm, C_H 9.65 pF, C_L 37.4 pF, 0.03 deg at 200 kHz in range L |
+
+### Run time
+
+The CI run's spec check took 655 s of wall time on 8 cores. CPU time per bench, estimated from
+the file times of each run folder in that run, against the plan's budget of about 140
+CPU-minutes for the whole configuration:
+
+| Bench | Runs | CPU min in all | CPU min a run |
+|---|---|---|---|
+| osc | 21 | 15.7 | 0.75 |
+| tune | 20 | 20.1 | 1.00 |
+| quad | 20 | 24.5 | 1.23 |
+| thd | 5 | 12.2 | 2.44 |
+| agc | 15 | 12.2 | 0.82 |
+| vcm | 5 | under 1 | under 0.1 |
+| total | 86 | about 85 | |
 
 ## Running it
 
@@ -78,3 +135,16 @@ Two commands do all the set-up on a fresh machine:
 | `tests/` | pytest tests of the extractors on synthetic records |
 | `signoff/` | the locked limits, the configuration and the pending list |
 | `doc/` | design review, design failures and the datasheet figures |
+
+## Changes from the plan
+
+- The damping is a loss pair equal to the amplitude pair instead of a 1/16 copy of the conveyor
+  current. The amplitude loop steers IBA between the two pairs, so the balance sits near an even
+  split at every ITUNE and corner, and at full IBT the whole pair current is negative conductance.
+- The conveyor is two slices with a knee (see the design failures), and IB is no longer a bias
+  output, because the OTA tails follow the slice currents.
+- X and VREF sit near 0.79 V, where the conveyor stack has the most room.
+- IDET is 3/5 of IREF, so the detectors keep their loop gain at 1.6 MHz.
+- The capacitor bank has no break-before-make stage, because every switch is a single nfet to
+  VSS and nothing else drives its plate.
+- The output buffers carry 25 uA each and put V1 near 0.29 V.
