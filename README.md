@@ -83,6 +83,13 @@ cycles90 is counted from rest, where the supply ramp begins, so a start that fin
 to 120 mV and its amplitude changes by less than 2 % over the measured cycles, so the range rows
 above are pending on the amplitude, not on the frequency.
 
+![V1 and V2 from a supply ramp at the typical corner](doc/osc_tt.png)
+
+The plot is written by `make osc` (schematic, tt, ITUNE 8 uA, range H) and copied to
+`doc/osc_tt.png`. At full IBT the start-up overshoots until the outputs clip for about 80 us
+before the amplitude loop pulls V1 down to 100 mV. The start-up row is met, but the amplitude is
+set by clipping during that time, which the loop's start-up boost and ceiling should still cut.
+
 ### Block benches at the typical corner
 
 | Bench | Finding | Figures |
