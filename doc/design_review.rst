@@ -48,7 +48,7 @@ the row says otherwise.
      - blocks phase
      - No keepers. The X buffer drives X alone and the OTA and the pairs use a separate, filtered
        VREF.
-     - vcm_pm row. 79.8 degrees and 43 ohm at 800 kHz at tt, with X as the only load; 79.2 and 80.2 degrees at ss_cold and ff_hot.
+     - vcm_pm row. 77.0 degrees and 43 ohm at 800 kHz at tt with the two-slice conveyor as the load, 76.1 to 78.1 degrees over the five corners.
    * - R6
      - A weak-inversion rectifier's averaged pole and a fixed zero left 9 to 27 degrees of
        margin in the amplitude loop.

@@ -54,8 +54,8 @@ amplitude pair (negative conductance on Y) and an equal loss pair.
 Every figure below comes from the schematic (transistor netlists with junction areas and
 estimated wire loads), from one run of `signoff run signoff/piazza_sine.toml` on 2026-12-25 over
 the five corners of the limits (tt; ss at 1.71 V, 0 and 85 C; ff at 1.89 V, 0 and 85 C), except
-the vcm_pm figures, which come from `signoff sim signoff/piazza_sine.toml vcm --corner ff_cold`
-and the later CI run after a fix to how that bench reads its margin. No layout is drawn yet and
+the vcm_pm figures, which come from the CI run on a clean clone after a fix to how that bench
+reads its margin (every other figure was the same in both runs). No layout is drawn yet and
 the model is not built, so no figure comes from an extracted layout or from the model.
 
 | Row | Limit | tt | Over the corners run | Source | Status |
@@ -73,7 +73,7 @@ the model is not built, so no figure comes from an extracted layout or from the 
 | thd_stretch | at most 0.5 % | 0.73 | 0.42 to 1.27 | schematic, thd | missed (stretch) |
 | startup (cycles90, 3 seeds a corner) | at most 100 cycles | 3.9 to 4.0 | 2.3 to 4.4 | schematic, osc | met |
 | loop_pm (amplitude loop, 3 seeds a corner) | at least 45 deg | 64 to 67 | 60.0 to 82.2 | schematic, agc | met |
-| vcm_pm (X buffer) | at least 60 deg | 79.8 | 76.1 at ff_cold | schematic, vcm | met, see the CI run |
+| vcm_pm (X buffer) | at least 60 deg | 77.0 | 76.1 to 78.1 | schematic, vcm | met |
 | supply (ITUNE 32 uA, range H) | at most 750 uA | 329.3 | tt only | schematic, osc | met |
 | model_freq | at most 5 % | | | model not built | pending |
 | noise_stretch | at most -110 dBc/Hz | | | model not built | not measured (stretch) |
@@ -101,7 +101,8 @@ set by clipping during that time, which the loop's start-up boost and ceiling sh
 
 ### Run time
 
-The CI run's spec check took 655 s of wall time on 8 cores. CPU time per bench, estimated from
+`bash .ci/run` on a clean clone with an empty HOME took 12 min 26 s of wall time and 93
+CPU-minutes on 8 cores, of which the spec check took 707 s. CPU time per bench, estimated from
 the file times of each run folder in that run, against the plan's budget of about 140
 CPU-minutes for the whole configuration:
 
