@@ -1,11 +1,4 @@
 piazza-sine oscillator started from a supply ramp
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../cells/bias.spice
-.include ../cells/vcm.spice
-.include ../cells/cccta.spice
-.include ../cells/capbank.spice
-.include ../cells/agc.spice
-.include ../cells/buffer.spice
 .include ../cells/piazza_sine.spice
 .option num_threads=1
 
@@ -22,10 +15,10 @@ piazza-sine oscillator started from a supply ramp
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 vss vss 0 0
 iitune 0 itune pwl(0 0 {tramp} {itune})
-ritune itune 0 10meg
+ritune itune 0 1g
 citune itune 0 1p
 iiref 0 iref pwl(0 0 {tramp} {iref})
-riref iref 0 10meg
+riref iref 0 1g
 ciref iref 0 1p
 
 * range pin through 1 kohm with finite edges
@@ -37,11 +30,12 @@ cload1 v1 0 5p
 cload2 v2 0 5p
 
 .control
-save v(v1) v(v2) v(vdd) i(vdd)
+save v(v1) v(v2) v(vdd) i(vdd) @m.xdut.xbuf1.xsink.msky130_fd_pr__nfet_01v8[vdsat]
 tran $&tstep $&tstop 0 $&tstep
 meas tran idd_avg avg i(vdd) from=$&tavg to=$&tstop
 let idd_ua = -idd_avg * 1e6
 echo "idd_ua = $&idd_ua"
-wrdata osc.txt v(v1) v(v2) v(vdd)
+let sink_vdsat = @m.xdut.xbuf1.xsink.msky130_fd_pr__nfet_01v8[vdsat]
+wrdata osc.txt v(v1) v(v2) v(vdd) sink_vdsat
 .endc
 .end

@@ -1,11 +1,4 @@
 piazza-sine frequency at one tuning current and range
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../cells/bias.spice
-.include ../cells/vcm.spice
-.include ../cells/cccta.spice
-.include ../cells/capbank.spice
-.include ../cells/agc.spice
-.include ../cells/buffer.spice
 .include ../cells/piazza_sine.spice
 .option num_threads=1
 
@@ -20,10 +13,10 @@ piazza-sine frequency at one tuning current and range
 vdd vdd 0 {vdd}
 vss vss 0 0
 iitune 0 itune {itune}
-ritune itune 0 10meg
+ritune itune 0 1g
 citune itune 0 1p
 iiref 0 iref {iref}
-riref iref 0 10meg
+riref iref 0 1g
 ciref iref 0 1p
 vrange rangesource 0 {range_h * vdd}
 rrange rangesource range 1k

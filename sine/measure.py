@@ -153,6 +153,15 @@ def _cycle_amplitudes(t, v, edges):
     return np.array(amplitudes), (edges[:-1] + edges[1:]) / 2
 
 
+def envelope(t, v):
+    """Half peak-to-peak of every whole cycle, with the middle time of each."""
+    t, v = _check(t, v)
+    edges = crossings(t, v)
+    if len(edges) < 2:
+        raise MeasureError("no whole cycle")
+    return _cycle_amplitudes(t, v, edges)
+
+
 def frequency(t, v, cycles=20):
     edges = _cycles(t, v, cycles)
     return cycles / (edges[-1] - edges[0])
@@ -214,6 +223,78 @@ def cycles90(t, v, start, final=None):
     if when < start:
         raise MeasureError("reaches 90 % of the final amplitude before the start time")
     return float((when - start) * rate)
+
+
+def overshoot(t, v, final=None):
+    """Largest per-cycle amplitude over the final amplitude."""
+    t, v = _check(t, v)
+    if final is None:
+        final = amplitude(t, v)
+    if not final > 0:
+        raise MeasureError("final amplitude is not positive")
+    amplitudes, _ = envelope(t, v)
+    return float(np.max(amplitudes) / final)
+
+
+def cycles_settle(t, v, start, final=None, band=0.1):
+    """Cycles from start until the per-cycle amplitude last enters final (1 +- band)."""
+    t, v = _check(t, v)
+    if final is None:
+        final = amplitude(t, v)
+    if not final > 0:
+        raise MeasureError("final amplitude is not positive")
+    rate = frequency(t, v)
+    amplitudes, middles = envelope(t, v)
+    keep = middles >= start
+    amplitudes, middles = amplitudes[keep], middles[keep]
+    if len(amplitudes) < 2:
+        raise MeasureError("fewer than two cycles after the start time")
+    outside = np.flatnonzero(np.abs(amplitudes / final - 1) > band)
+    if len(outside) == 0:
+        return float((middles[0] - start) * rate)
+    index = outside[-1]
+    if index == len(amplitudes) - 1:
+        raise MeasureError("amplitude still outside the band in the last cycle")
+
+    # interpolate to the edge of the band between the last cycle outside and the next one
+    edge = final * (1 + band if amplitudes[index] > final else 1 - band)
+    share = (edge - amplitudes[index]) / (amplitudes[index + 1] - amplitudes[index])
+    share = min(max(share, 0.0), 1.0)
+    when = middles[index] + share * (middles[index + 1] - middles[index])
+    return float((when - start) * rate)
+
+
+def fundamental_phase(t, v1, v2, cycles=20):
+    """Lead of the fundamental of v1 over that of v2, from a DFT over whole cycles of v1."""
+    t, v1, v2 = _check(t, v1, v2)
+    edges = _cycles(t, v1, cycles)
+    crossings(t, v2)
+    count = THD_POINTS * cycles
+    grid = edges[0] + np.arange(count) * (edges[-1] - edges[0]) / count
+    first = max(np.searchsorted(t, edges[0]) - 3, 0)
+    last = min(np.searchsorted(t, edges[-1]) + 3, len(t))
+    if last - first < THD_RAW_POINTS // 2 * cycles:
+        raise MeasureError("too few points for the fundamental")
+    kernel = np.exp(-2j * np.pi * cycles * np.arange(count) / count)
+    parts = [np.sum(CubicSpline(t[first:last], v[first:last])(grid) * kernel) for v in (v1, v2)]
+    if abs(parts[1]) < 0.05 * abs(parts[0]):
+        raise MeasureError("v2 has no fundamental at the frequency of v1")
+    return float(_wrap(np.degrees(np.angle(parts[0] / parts[1]))))
+
+
+def range_changes(t, pin):
+    """Times at which the RANGE pin crosses half its swing, with the new range (1 for H)."""
+    t, pin = _check(t, pin)
+    high, low = pin.max(), pin.min()
+    if high - low < 0.5:
+        raise MeasureError("RANGE never changes")
+    above = pin > (high + low) / 2
+    found = []
+    for index in np.flatnonzero(above[1:] != above[:-1]) + 1:
+        level = (high + low) / 2
+        share = (level - pin[index - 1]) / (pin[index] - pin[index - 1])
+        found.append((t[index - 1] + share * (t[index] - t[index - 1]), int(above[index])))
+    return found
 
 
 def thd(t, v, cycles=16, harmonics=range(2, 10)):
@@ -349,7 +430,7 @@ def _report(name, value):
 
 
 def _osc(arguments):
-    t, v1, v2, vdd = load_wrdata(arguments.file, 3)
+    t, v1, v2, vdd, vdsat = load_wrdata(arguments.file, 4)
     _report("phase_deg", phase(t, v1, v2))
     _report("f_khz", frequency(t, v1) / 1e3)
     first = amplitude(t, v1)
@@ -357,9 +438,26 @@ def _osc(arguments):
     second = amplitude(t, v2)
     _report("v2_mv", second * 1e3)
     _report("ratio", first / second)
+    change = steady(t, v1)
+    _report("steady_pct", change * 100)
+
     # counted from rest, where the supply ramp begins, so a start that is quick enough to finish
     # inside the ramp still reads as a positive count
-    _report("cycles90", cycles90(t, v1, _supply_start(t, vdd), first))
+    start = _supply_start(t, vdd)
+    _report("cycles90", cycles90(t, v1, start, first))
+    _report("overshoot_v1", overshoot(t, v1, first))
+    _report("overshoot_v2", overshoot(t, v2, second))
+    _report("overshoot", max(overshoot(t, v1, first), overshoot(t, v2, second)))
+    _report("cycles_settle", cycles_settle(t, v1, start, first))
+
+    # room under the v1 buffer's sink at the lowest point of the settled cycles
+    edges = _cycles(t, v1, 20)
+    window = np.flatnonzero((t >= edges[0]) & (t <= edges[-1]))
+    lowest = window[np.argmin(v1[window])]
+    _report("v1_min_v", v1[lowest])
+    _report("sink_margin_mv", (v1[lowest] - vdsat[lowest]) * 1e3)
+    if abs(change) > arguments.steady_max:
+        raise MeasureError(f"v1 amplitude changes by {change * 100:.3g} % over the measured cycles")
 
 
 def _tune(arguments):
@@ -382,6 +480,37 @@ def _thd(arguments):
     _report("f_khz", frequency(t, v1) / 1e3)
 
 
+def _rangeswitch(arguments):
+    t, v1, pin = load_wrdata(arguments.file, 2)
+    changes = range_changes(t, pin)
+    if len(changes) < 2:
+        raise MeasureError(f"{len(changes)} range change, two needed")
+    bounds = [time for time, _ in changes] + [t[-1]]
+
+    # the first range must have settled before it is left
+    keep = t <= changes[0][0]
+    change = steady(t[keep], v1[keep])
+    _report("before_v1_mv", amplitude(t[keep], v1[keep]) * 1e3)
+    _report("before_steady_pct", change * 100)
+    if abs(change) > arguments.steady_max:
+        raise MeasureError(f"v1 amplitude changes by {change * 100:.3g} % before the first change")
+    worst = None
+    for (time, high), stop in zip(changes, bounds[1:]):
+        name = "to_h" if high else "to_l"
+        keep = (t >= time) & (t <= stop)
+        segment, values = t[keep], v1[keep]
+        final = amplitude(segment, values)
+        _report(f"{name}_v1_mv", final * 1e3)
+        change = steady(segment, values)
+        _report(f"{name}_steady_pct", change * 100)
+        count = cycles_settle(segment, values, time, final)
+        _report(f"{name}_cycles", count)
+        if abs(change) > arguments.steady_max:
+            raise MeasureError(f"v1 amplitude changes by {change * 100:.3g} % before the next change")
+        worst = count if worst is None else max(worst, count)
+    _report("cycles_recover", worst)
+
+
 def _agc(arguments):
     t, driven, returned = load_wrdata(arguments.file, 2)
     keep = t >= t[-1] - arguments.window * (t[-1] - t[0])
@@ -398,9 +527,14 @@ def _agc(arguments):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sine.measure")
     commands = parser.add_subparsers(dest="command", required=True)
-    osc = commands.add_parser("osc", help="v(v1) v(v2) v(vdd) from a supply ramp")
+    osc = commands.add_parser("osc", help="v(v1) v(v2) v(vdd) and the v1 sink's vdsat from a supply ramp")
     osc.add_argument("file")
+    osc.add_argument("--steady-max", type=float, default=0.02, help="largest relative amplitude change")
     osc.set_defaults(run=_osc)
+    switch = commands.add_parser("rangeswitch", help="v(v1) v(range) across changes of RANGE")
+    switch.add_argument("file")
+    switch.add_argument("--steady-max", type=float, default=0.02, help="largest relative amplitude change")
+    switch.set_defaults(run=_rangeswitch)
     tune = commands.add_parser("tune", help="v(v1) v(v2) from near balance")
     tune.add_argument("file")
     tune.add_argument("--amplitude-min", type=float, default=80, help="mV")

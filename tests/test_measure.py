@@ -377,8 +377,11 @@ def osc_file(path, sizes=(0.1, 0.1), lead=90.0, cycles=150):
     size = sizes[1] / (1 + np.exp(-(t - ramp - 40 / rate) / (4 / rate)))
     second = LEVEL + size * np.sin(2 * np.pi * rate * t - np.radians(lead))
 
+    # the v1 sink's vdsat, lowest where v1 is lowest, so the room is the trough less 50 mV
+    vdsat = 0.05 + 0.2 * (first - LEVEL)
+
     # the count starts where the supply passes 1 % of its final value, a tenth of a cycle in
-    return write(path, t, first, second, supply), expected + 10 - 0.1
+    return write(path, t, first, second, supply, vdsat), expected + 10 - 0.1
 
 
 @pytest.mark.parametrize("sizes", [(0.1, 0.08), (0.08, 0.1)])
@@ -392,6 +395,9 @@ def test_cli_osc(tmp_path, sizes):
     assert figures["v2_mv"] == pytest.approx(1e3 * sizes[1], rel=1e-3)
     assert figures["ratio"] == pytest.approx(sizes[0] / sizes[1], rel=1e-3)
     assert figures["cycles90"] == pytest.approx(expected, abs=0.2)
+    assert figures["overshoot"] == pytest.approx(1, abs=0.01)
+    assert figures["v1_min_v"] == pytest.approx(LEVEL - sizes[0], abs=1e-3)
+    assert figures["sink_margin_mv"] == pytest.approx(1e3 * (LEVEL - 0.8 * sizes[0]) - 50, abs=1)
 
 
 def test_cli_osc_lagging(tmp_path):
@@ -445,8 +451,8 @@ def test_cli_thd(tmp_path):
     assert figures["f_khz"] == pytest.approx(200, rel=1e-4)
 
 
-COUNTS = {"osc": 3, "tune": 2, "thd": 1}
-FIRST = {"osc": "phase_deg", "tune": "f_khz", "thd": "thd_pct"}
+COUNTS = {"osc": 4, "tune": 2, "thd": 1, "rangeswitch": 2}
+FIRST = {"osc": "phase_deg", "tune": "f_khz", "thd": "thd_pct", "rangeswitch": "to_l_cycles"}
 
 
 @pytest.mark.parametrize("command", COUNTS)
@@ -474,7 +480,7 @@ def test_cli_refuses_truncated(tmp_path, command):
 def test_cli_osc_refuses_a_dead_supply(tmp_path):
     rate = 200e3
     t = timebase(rate, 40)
-    code, figures, reason = run("osc", write(tmp_path / "osc.txt", t, tone(t, rate), tone(t, rate, lead=-90), 0 * t))
+    code, figures, reason = run("osc", write(tmp_path / "osc.txt", t, tone(t, rate), tone(t, rate, lead=-90), 0 * t, 0 * t))
     assert code != 0 and "cycles90" not in figures and "supply" in reason
 
 
