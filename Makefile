@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BLOCKS := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 
-.PHONY: all deps osc test pytest signoff blocks $(addprefix block-,$(BLOCKS)) clean
+.PHONY: all deps osc test pytest signoff blocks crossings gds clean
 
 all: osc
 
@@ -12,16 +12,13 @@ deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
 
 # main job: whole oscillator at the typical corner from a supply ramp
-osc: deps build/osc/osc.txt
-	$(PYTHON) -m sine.measure osc build/osc/osc.txt
-	grep '^idd_ua = ' build/osc/osc.log
-	$(PYTHON) -m sine.plot build/osc/osc.txt build/osc/osc.png
-	@echo "plot: build/osc/osc.png"
+OSC_RUN := build/signoff/osc/spec/osc/tt_itune_8e-06_range_h_1.0
 
-build/osc/osc.txt: benches/osc.sp cells/*.spice
-	mkdir -p build/osc
-	cd build/osc && ngspice -b ../../benches/osc.sp > osc.log 2>&1 || { tail -20 osc.log; exit 1; }
-	@if grep -Eiq '^(error|fatal)|timestep too small|no such vector' build/osc/osc.log; then grep -Ei '^(error|fatal)|timestep too small|no such vector' build/osc/osc.log; exit 1; fi
+osc: deps
+	signoff sim signoff/piazza_sine.toml osc --corner tt --samples 0 --at itune=8e-6 --at range_h=1 -j 1 --out build/signoff/osc
+	$(PYTHON) -m sine.measure osc $(OSC_RUN)/osc.txt
+	$(PYTHON) -m sine.plot $(OSC_RUN)/osc.txt build/osc.png
+	@echo "plot: build/osc.png"
 
 # tests: extractor unit tests, then sign-off of every configuration
 test: pytest signoff
@@ -32,14 +29,21 @@ pytest: deps
 signoff: deps
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
-# block benches of the review findings, typical corner
-blocks: $(addprefix block-,$(BLOCKS))
+# block benches of the review findings, at the typical corner and the slowest one
+BLOCK_CORNERS := tt,ss_cold
 
-$(addprefix block-,$(BLOCKS)): block-%:
-	mkdir -p build/blocks/$*
-	cd build/blocks/$* && ngspice -b ../../../benches/blocks/$*.sp > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
-	@if grep -Eiq '^(error|fatal)|timestep too small|no such vector' build/blocks/$*/$*.log; then exit 1; fi
-	grep -E '^[a-z0-9_]+ += ' build/blocks/$*/$*.log
+blocks: deps benches/blocks/headroom.sp
+	signoff sim signoff/piazza_sine.toml $(BLOCKS) --corner $(BLOCK_CORNERS) --samples 0 --schematic -j 2 --out build/signoff/blocks
+
+benches/blocks/headroom.sp: benches/blocks/headroom.py cells/cccta.spice
+	$(PYTHON) benches/blocks/headroom.py
+
+# block benches once at the crossings of the specification's ranges, outside CI
+CROSSINGS := x_ss_cold,x_ff_hot_low,x_ss_passives_low,x_ff_passives_high
+
+crossings: deps benches/blocks/headroom.sp
+	signoff sim signoff/crossings/crossings.toml $(BLOCKS) vcm --corner $(CROSSINGS) --samples 0 --schematic -j 2 --out build/signoff/crossings-blocks
+	signoff sim signoff/crossings/crossings.toml osc agc --corner $(CROSSINGS) --samples 0 --at itune=8e-6 --at range_h=1 -j 2 --out build/signoff/crossings-loop
 
 clean:
 	rm -rf build

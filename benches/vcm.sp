@@ -1,7 +1,4 @@
 piazza-sine x buffer loop gain with the conveyor as its load
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../cells/vcm.spice
-.include ../cells/cccta.spice
 .option num_threads=1
 
 .param vdd=1.8 itune=32e-6
@@ -12,16 +9,16 @@ vddref vddref 0 {vdd}
 
 * bias currents, sunk through a real source impedance
 iia ia 0 {itune/4}
-ria ia 0 10meg
+ria ia 0 1g
 cia ia 0 1p
 iibt ibt 0 {itune/8}
-ribt ibt 0 10meg
+ribt ibt 0 1g
 cibt ibt 0 1p
 iibl ibl 0 {itune/8}
-ribl ibl 0 10meg
+ribl ibl 0 1g
 cibl ibl 0 1p
 iivcm ivcm 0 10u
-rivcm ivcm 0 10meg
+rivcm ivcm 0 1g
 civcm ivcm 0 1p
 
 xref vddref 0 x vref ivcm loopo loopi vcm

@@ -15,7 +15,7 @@ def main(argv=None):
     parser.add_argument("image", help="PNG to write")
     arguments = parser.parse_args(argv)
     try:
-        t, v1, v2, vdd = load_wrdata(arguments.record, 3)
+        t, v1, v2, vdd, _ = load_wrdata(arguments.record, 4)
         period = 1 / frequency(t, v1)
     except MeasureError as error:
         print(f"sine.plot: {error}", file=sys.stderr)

@@ -1,8 +1,5 @@
 amplitude loop detector, steering direction and power-up rest
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../cells/agc.spice
 .option num_threads=1
-.temp 27
 
 .param vdd=1.8 itune=8e-6 tramp=5e-6 idet=6e-6
 .csparam iba_nominal={itune / 4}
@@ -20,7 +17,7 @@ iiagc iagc 0 pwl(0 0 {tramp} {itune / 8})
 riagc iagc 0 1g
 ciagc iagc 0 1p
 iidet idet 0 pwl(0 0 {tramp} {idet})
-ridet idet 0 10meg
+ridet idet 0 1g
 cidet idet 0 1p
 
 * range pin through 1 kohm

@@ -1,8 +1,5 @@
 cccta linearity at full swing at the thd point
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../cells/cccta.spice
 .option num_threads=1
-.temp 27
 
 * itune near 200 khz in range h at the typical corner
 .param itune=0.9e-6 level=0.79 swing=0.1 f=200e3

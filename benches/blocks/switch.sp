@@ -1,14 +1,11 @@
 capacitor bank switches, capacitance and driver
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../cells/capbank.spice
 .option num_threads=1
-.temp 27
 
-.param supply=1.8 level=0.85 f=200e3 edge=10n
+.param vdd=1.8 level=0.85 f=200e3 edge=10n
 .csparam f={f}
-.csparam supply={supply}
+.csparam supply={vdd}
 
-vdd vdd 0 {supply}
+vdd vdd 0 {vdd}
 
 * range l, rested, y and z probed at level
 vrl range_l_source 0 0
@@ -18,7 +15,7 @@ vzl z_l 0 dc {level} ac 1
 xbank_l vdd 0 y_l z_l range_l capbank
 
 * range h, rested
-vrh range_h_source 0 {supply}
+vrh range_h_source 0 {vdd}
 rrh range_h_source range_h 1k
 vyh y_h 0 dc {level} ac 1
 vzh z_h 0 dc {level} ac 1
@@ -26,8 +23,8 @@ xbank_h vdd 0 y_h z_h range_h capbank
 
 * driver edges, own supply
 * RANGE falls at 1 us (to range l) and rises at 3 us (back to h).
-vddt vdd_t 0 {supply}
-vrt range_t_source 0 pwl(0 {supply} 1u {supply} {1u + edge} 0 3u 0 {3u + edge} {supply})
+vddt vdd_t 0 {vdd}
+vrt range_t_source 0 pwl(0 {vdd} 1u {vdd} {1u + edge} 0 3u 0 {3u + edge} {vdd})
 rrt range_t_source range_t 1k
 vyt y_t 0 {level}
 vzt z_t 0 {level}

@@ -126,11 +126,11 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make osc` | main job: the whole oscillator at the typical corner from a supply ramp, ITUNE 8 uA, range H. It prints the figures and writes `build/osc/osc.png` with V1 and V2 |
+| `make osc` | main job: the whole oscillator at the typical corner from a supply ramp, ITUNE 8 uA, range H. It runs through `signoff sim`, prints the figures and writes `build/osc.png` with V1 and V2 |
 | `make test` | the tests: pytest on the extractors, then `signoff run` on each configuration in `signoff/` |
 
 `bash .ci/run` installs the Python packages, checks the tools, prints the pending list and runs
-`make test`. `make blocks` runs the block benches of the design review at the typical corner.
+`make test`. `make blocks` runs the block benches of the design review at tt and ss_cold through `signoff sim`.
 
 ## Layout of the repository
 
