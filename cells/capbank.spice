@@ -100,12 +100,4 @@ xbp1 range_buf schmitt VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.5
 xbn2 switch_gate range_buf VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the pfet width
 xbp2 switch_gate range_buf VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 0.2 pf of gates and wire
 
-* wire loads
-cwy Y VSS 30f $ wire load
-cwz Z VSS 30f $ wire load
-cwg switch_gate VSS 20f $ wire load
-* The met3 plates under 24 units couple to the substrate, which the kit's mim model leaves out.
-cwpy plate_y VSS 0.25p $ wire load, plates and route to the switch
-cwpz plate_z VSS 0.25p $ wire load, plates and route to the switch
-
 .ends capbank

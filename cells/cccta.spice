@@ -102,9 +102,4 @@ xmop OP p VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.5
 xmnc r n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmrd r r VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 mult=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmro OP r VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 mult=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* wire loads
-cwy Y VSS 20f $ wire load
-cwx X VSS 15f $ wire load
-cwz Z VSS 20f $ wire load
 .ends cccta
