@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BLOCKS := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 
-.PHONY: all deps osc test pytest signoff blocks $(addprefix block-,$(BLOCKS)) clean
+.PHONY: all deps osc gds test pytest signoff blocks $(addprefix block-,$(BLOCKS)) clean
 
 all: osc
 
@@ -22,6 +22,12 @@ build/osc/osc.txt: benches/osc.sp cells/*.spice
 	mkdir -p build/osc
 	cd build/osc && ngspice -b ../../benches/osc.sp > osc.log 2>&1 || { tail -20 osc.log; exit 1; }
 	@if grep -Eiq '^(error|fatal)|timestep too small|no such vector' build/osc/osc.log; then grep -Ei '^(error|fatal)|timestep too small|no such vector' build/osc/osc.log; exit 1; fi
+
+# drawn cells: the core and the capacitor bank
+PYTHON_EXE ?= $(PYTHON)
+
+gds:
+	$(PYTHON_EXE) layout/core.py
 
 # tests: extractor unit tests, then sign-off of every configuration
 test: pytest signoff

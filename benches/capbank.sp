@@ -2,20 +2,21 @@ piazza-sine capacitor bank, c1 at 800 khz in both ranges
 .include ../cells/capbank.spice
 .option num_threads=1
 
-.param vdd=1.8 vmid=0.79 freq=800e3
+.param vdd=1.8 vmid=0.79
+.csparam freq=800e3
 
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* range h, pin low
+* range h, pin high
 vyh yh 0 dc {vmid} ac 1
 vzh zh 0 dc {vmid}
-xh vdd vss yh zh 0 capbank
+xh vdd vss yh zh vdd capbank
 
-* range l, pin high
+* range l, pin low
 vyl yl 0 dc {vmid} ac 1
 vzl zl 0 dc {vmid}
-xl vdd vss yl zl vdd capbank
+xl vdd vss yl zl 0 capbank
 
 .control
 ac lin 1 $&freq $&freq

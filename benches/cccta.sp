@@ -30,16 +30,16 @@ xdut vdd vss y x z vref ia ibt ibl vdd cccta
 alter vy acmag = 1
 ac lin 1 10k 10k
 let rx_kohm = 1e-3 / mag(vx#branch)
+echo "rx_kohm = $&rx_kohm"
+set rx_value = $&rx_kohm
 
 * gm from z to the o- output on y
 alter vy acmag = 0
 alter vz acmag = 1
 ac lin 1 10k 10k
 let gm_us = 1e6 * mag(vy#branch)
-
-let gm_rx = gm_us * rx_kohm * 1e-3
-echo "rx_kohm = $&rx_kohm"
 echo "gm_us = $&gm_us"
+let gm_rx = gm_us * $rx_value * 1e-3
 echo "gm_rx = $&gm_rx"
 .endc
 .end
