@@ -42,10 +42,10 @@ SIZES = {
     "xm3b": (3, 0.5, 1, 1),
     "xm4b": (6, 0.5, 2, 1),
     # z copy
-    "xm5": (11, 1, 2, 1),
-    "xm6": (11, 1, 2, 1),
-    "xm7": (3, 1, 2, 1),
-    "xm8": (3, 1, 2, 1),
+    "xm5": (11, 1, 1, 2),
+    "xm6": (11, 1, 1, 2),
+    "xm7": (3, 1, 1, 2),
+    "xm8": (3, 1, 1, 2),
     # ota, low slice
     "xmt1a": (2, 4, 13, 2),
     "xmt2a": (2, 4, 13, 2),
@@ -96,17 +96,20 @@ SIZES = {
 }
 
 # floorplans, rows from the bottom
-# A name.k is copy k of a split device, "dy:" and "dx:" open a deep n-well pocket whose
-# p-well is tied to the body net of the devices inside.
+# name.k is copy k of a split device, "dummy:name" a copy of name with every terminal on its
+# body, and "pocket:a,b" a deep n-well pocket whose p-well is the body net of a and b.
 CCCTA_ROWS = [
     ["xmia", "xmic", "xmicd", "xmks", "xmjs", "xmref", "xmov", "xmjo"],
     ["xmja", "xmat", "xmac", "xmacd", "xmab", "xmbt", "xmbc", "xmbcd", "xmbb"],
-    ["pocket:xm1a,xm1b", "xm2a", "xm2b", "pocket:xm3a,xm3b", "xm4a", "xm4b", "xm7", "xm8", "xm5", "xm6"],
+    ["pocket:xm1a,xm1b", "xm2a", "xm2b", "pocket:xm3a,xm3b", "xm4a", "xm4b",
+     "xm7.1", "xm8.1", "xm8.2", "xm7.2", "xm5.1", "xm6.1", "xm6.2", "xm5.2"],
     ["xmt1a.1", "xmt2a.1", "xmk1a", "xmk2a"],
     ["xmt2a.2", "xmt1a.2"],
-    ["xmo1a.1", "xmo2a.1", "xmo2a.2", "xmo1a.2", "xmt1b", "xmt2b"],
-    ["xmo1b.1", "xmo2b.1", "xmo2b.2", "xmo1b.2", "xmk1b.1", "xmk2b.1", "xmk2b.2", "xmk1b.2"],
-    ["xmta", "xmtd", "xma1.1", "xma2.1", "xma2.2", "xma1.2", "xml1.1", "xml2.1", "xml2.2", "xml1.2", "xmtl", "xmld"],
+    ["dummy:xmo1a", "xmo1a.1", "xmo2a.1", "xmo2a.2", "xmo1a.2", "dummy:xmo1a", "xmt1b", "xmt2b"],
+    ["dummy:xmo1b", "xmo1b.1", "xmo2b.1", "xmo2b.2", "xmo1b.2", "dummy:xmo1b",
+     "xmk1b.1", "xmk2b.1", "xmk2b.2", "xmk1b.2"],
+    ["xmta", "xmtd", "dummy:xma1", "xma1.1", "xma2.1", "xma2.2", "xma1.2", "xml1.1", "xml2.1", "xml2.2", "xml1.2",
+     "dummy:xma1", "xmtl", "xmld"],
     ["xmpd", "xmnd", "xmpc", "xmny", "xmop", "xmnc", "xmqd", "xmqy", "xmrd", "xmro"],
 ]
 
@@ -411,7 +414,8 @@ def draw_rows(top, rows, devices, cells, router, order, y_start):
         pocket_tops = []
         for entry in row:
             pocket = entry.startswith("pocket:")
-            members = entry.split(":")[1].split(",") if pocket else [entry]
+            dummy = entry.startswith("dummy:")
+            members = entry.split(":")[1].split(",") if pocket or dummy else [entry]
             if pocket:
                 x += POCKET_CLEAR
             group = None
@@ -428,6 +432,8 @@ def draw_rows(top, rows, devices, cells, router, order, y_start):
                 columns = {key: snap(value) for key, value in columns.items()}
                 drain, gate, source, body = schematic_nets
                 nets = {"a": source, "b": drain, "g": gate, "body": body}
+                if dummy:
+                    nets = {terminal: body for terminal in nets}
                 stubs += draw_transistor(top, device, x, row_y, nets, columns)
                 frame = db.DBox(x, row_y, x + span, row_y + device.frame.height())
                 group = frame if group is None else group + frame
@@ -469,6 +475,25 @@ def check_sizes(devices, names):
                                f"the schematic has w {w} mult {mult} l {length}")
         if len(nets) != 4:
             raise RuntimeError(f"{name}: expected four terminals")
+
+
+def check_floorplan(rows, names):
+    placed = []
+    for row in rows:
+        for entry in row:
+            if entry.startswith("dummy:"):
+                continue
+            placed += entry.split(":")[-1].split(",")
+    for name in names:
+        copies = SIZES[name][3]
+        expected = [name] if copies == 1 else [f"{name}.{index + 1}" for index in range(copies)]
+        for item in expected:
+            if placed.count(item) != 1:
+                raise RuntimeError(f"the floorplan places {item} {placed.count(item)} times")
+    extra = set(placed) - {item for name in names for item in ([name] if SIZES[name][3] == 1 else
+                                                              [f"{name}.{k + 1}" for k in range(SIZES[name][3])])}
+    if extra:
+        raise RuntimeError(f"the floorplan names devices the schematic lacks: {sorted(extra)}")
 
 
 def device_kinds(devices, names):
@@ -544,87 +569,89 @@ def draw_capbank(layout, cells, devices, ports, unit_path):
     unit, plate, top_plate = mim_unit(layout, unit_path)
     size = plate.width()
     inset = top_plate.left - plate.left
-    # mim spacing to unrelated met3 is 1.34 um, so the column lines sit 1.2 um off the plates
-    pitch_x = size + 4.2
-    pitch_y = size + 2.0
-    nets = trunk_nets(router, ports, ["Y", "Z", "plate_y", "plate_z", "VSS"])
+    nets = trunk_nets(router, ports, ["Y", "Z", "plate_z", "plate_y", "VSS"])
     trunk = {net: router.trunk_x(nets, net) for net in nets}
 
-    # array origin above the collectors of the plates
+    # Unrelated met3 must keep 1.34 um from a mim, so every met3 tab reaches only 0.5 um into a
+    # 1.8 um gap, and the plate lines run under the tabs on met2.
+    gap = 1.8
+    pitch = size + gap
     x0 = router.left + 3.0
-    collector_z = rows_top + 1.0
-    collector_y = collector_z + 1.5
-    y0 = collector_y + 1.5 + 2.0
+    y0 = rows_top + 4.5
     pattern = unit_pattern()
-    kinds = {}
+    tops = {"ys": "Y", "yf": "Y", "zs": "Z", "zf": "Z", "dummy": "VSS"}
+    bottoms = {"ys": "plate_y", "zs": "plate_z", "yf": "VSS", "zf": "VSS", "dummy": "VSS"}
+    lines = {}
     for row in range(10):
         for col in range(10):
             inner = 1 <= row <= 8 and 1 <= col <= 8
-            kinds[row, col] = pattern[row - 1][col - 1] if inner else "dummy"
-    tops = {"ys": "Y", "yf": "Y", "zs": "Z", "zf": "Z", "dummy": "VSS"}
-    bottoms = {"ys": "plate_y", "zs": "plate_z", "yf": "VSS", "zf": "VSS", "dummy": "VSS"}
-    column_lines = {}
-    for (row, col), kind in kinds.items():
-        x = x0 + col * pitch_x
-        y = y0 + row * pitch_y
-        top.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(x - plate.left, y - plate.bottom)))
-        top_net = tops[kind]
-        bottom_net = bottoms[kind]
-        left_slot = x - 1.5
-        right_slot = x + size + 1.5
+            kind = pattern[row - 1][col - 1] if inner else "dummy"
+            x = x0 + col * pitch
+            y = y0 + row * pitch
+            top.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(x - plate.left, y - plate.bottom)))
 
-        # top plate to its column line, met4
-        if top_net == "Y":
-            box(top, MET4, left_slot - 0.3, y + 10, x + inset + 1.0, y + 14)
-            column_lines.setdefault(("Y", left_slot), []).append(y + 12)
-        elif top_net == "Z":
-            box(top, MET4, x + size - inset - 1.0, y + 10, right_slot + 0.3, y + 14)
-            column_lines.setdefault(("Z", right_slot), []).append(y + 12)
+            # Columns alternate which side faces Y, so each gap carries one net and Y never
+            # runs beside Z.
+            y_left = col % 2 == 0
+            sides = {"Y": y_left, "plate_y": y_left, "Z": not y_left, "plate_z": not y_left}
 
-        # bottom plate to its column line, met3, or down to the VSS line of the gap below
-        if bottom_net == "plate_y":
-            box(top, MET3, left_slot - 0.3, y + 4, x + 1.0, y + 8)
-            column_lines.setdefault(("plate_y", left_slot), []).append(y + 6)
-        elif bottom_net == "plate_z":
-            box(top, MET3, x + size - 1.0, y + 4, right_slot + 0.3, y + 8)
-            column_lines.setdefault(("plate_z", right_slot), []).append(y + 6)
-        else:
-            box(top, MET3, x + 10.5, y - 0.6, x + 17.5, y + 0.5)
-            for via_x in (11.2, 12.0, 12.8):
-                square(top, VIA2, x + via_x, y - 0.3, 0.2)
-        if kind == "dummy":
-            box(top, MET4, x + 15.5, y - 0.6, x + 16.5, y + inset + 1.0)
-            for via_x in (15.7, 16.3):
-                square(top, VIA3, x + via_x, y - 0.3, 0.2)
+            # top plate to the met4 line in the gap beside it
+            top_net = tops[kind]
+            if top_net in ("Y", "Z"):
+                if sides[top_net]:
+                    box(top, MET4, x - gap / 2 - 0.2, y + 10, x + inset + 1.0, y + 14)
+                    lines.setdefault((top_net, snap(x - gap / 2)), []).append(y + 12)
+                else:
+                    box(top, MET4, x + size - inset - 1.0, y + 10, x + size + gap / 2 + 0.2, y + 14)
+                    lines.setdefault((top_net, snap(x + size + gap / 2)), []).append(y + 12)
+
+            # bottom plate, by a tab, to a met2 line or down to the met1 vss line
+            bottom_net = bottoms[kind]
+            if bottom_net in ("plate_y", "plate_z"):
+                if sides[bottom_net]:
+                    box(top, MET3, x - 0.6, y + 4, x + 0.1, y + 8)
+                    via_x, line_x = x - 0.4, x - gap / 2
+                else:
+                    box(top, MET3, x + size - 0.1, y + 4, x + size + 0.6, y + 8)
+                    via_x, line_x = x + size + 0.4, x + size + gap / 2
+                for via_y in (4.5, 6.0, 7.5):
+                    square(top, VIA2, via_x, y + via_y, 0.2)
+                lines.setdefault((bottom_net, snap(line_x)), []).append(y + 6)
+            else:
+                box(top, MET3, x + 10.5, y - 0.5, x + 17.5, y + 0.1)
+                for via_x in (11.0, 12.0, 13.0):
+                    square(top, VIA2, x + via_x, y - 0.3, 0.2)
+                    box(top, MET2, x + via_x - 0.2, y - 0.5, x + via_x + 0.2, y - 0.1)
+                    square(top, VIA1, x + via_x, y - 0.3, 0.15)
+            if kind == "dummy":
+                box(top, MET4, x + 15.5, y - 0.5, x + 16.5, y + inset + 1.0)
+                for via_x in (15.7, 16.3):
+                    square(top, VIA3, x + via_x, y - 0.3, 0.2)
 
     # vss lines in the gaps under every row, and their spine
-    spine = x0 - 3.0
+    spine = x0 - 1.0
     for row in range(10):
-        y = y0 + row * pitch_y - 0.3
-        box(top, MET2, spine - 0.3, y - 0.3, x0 + 10 * pitch_x - 4.2, y + 0.3)
-    box(top, MET2, spine - 0.3, y0 - 0.6, spine + 0.3, y0 + 9 * pitch_y)
-    box(top, MET2, trunk["VSS"] - 0.2, y0 - 0.6, spine + 0.3, y0)
-    square(top, VIA2, trunk["VSS"], y0 - 0.3, 0.2)
-    square(top, MET3, trunk["VSS"], y0 - 0.3, WIRE)
+        y = y0 + row * pitch - 0.3
+        box(top, MET1, spine - 0.2, y - 0.2, x0 + 9 * pitch + size, y + 0.2)
+    box(top, MET1, spine - 0.2, y0 - 0.5, spine + 0.2, y0 + 9 * pitch - 0.1)
+    box(top, MET1, trunk["VSS"] - 0.2, y0 - 0.5, spine + 0.2, y0 - 0.1)
+    via_stack(top, trunk["VSS"], y0 - 0.3, 1, 3)
 
-    # column lines and collectors
-    array_top = y0 + 10 * pitch_y - 2.0
-    heights = {"Y": array_top + 1.5, "Z": array_top + 3.0, "plate_y": collector_y, "plate_z": collector_z}
-    joins = {"VSS": [y0 - 0.3]}
-    for (net, x), ys in column_lines.items():
+    # lines and collectors: y and z above the array on met3, the plates below it on met3
+    array_top = y0 + 9 * pitch + size
+    heights = {"Y": array_top + 1.6, "Z": array_top + 2.8, "plate_y": y0 - 1.6, "plate_z": y0 - 2.8}
+    for (net, x), ys in lines.items():
         end = heights[net]
         if net in ("Y", "Z"):
-            box(top, MET4, x - 0.3, min(ys) - 2.0, x + 0.3, end + 0.3)
+            box(top, MET4, x - 0.2, min(ys) - 2.0, x + 0.2, end + 0.3)
+            square(top, VIA3, x, end, 0.2)
         else:
-            box(top, MET3, x - 0.3, end - 0.3, x + 0.3, max(ys) + 2.0)
-        square(top, VIA3, x, end, 0.2)
+            box(top, MET2, x - 0.65, end - 0.3, x + 0.65, max(ys) + 2.0)
+            square(top, VIA2, x, end, 0.2)
+    joins = {"VSS": [y0 - 0.3]}
     for net, y in heights.items():
-        xs = [x for (line_net, x) in column_lines if line_net == net]
-        spec = MET3 if net in ("Y", "Z") else MET4
-        box(top, spec, trunk[net] - 0.3, y - 0.3, max(xs) + 0.3, y + 0.3)
-        if spec == MET4:
-            square(top, VIA3, trunk[net], y, 0.2)
-            square(top, MET3, trunk[net], y, WIRE)
+        xs = [x for (line_net, x) in lines if line_net == net]
+        box(top, MET3, trunk[net] - 0.3, y - 0.3, max(xs) + 0.3, y + 0.3)
         joins.setdefault(net, []).append(y)
     placed = router.trunks(nets, joins)
     return top, placed
@@ -637,6 +664,7 @@ def main():
         devices, ports = parse_schematic(name)
         mos = [n for n, d in devices.items() if "cap_mim" not in d[0]]
         check_sizes(devices, mos)
+        check_floorplan(CCCTA_ROWS if name == "cccta" else CAPBANK_ROWS, mos)
         blocks[name] = (devices, ports, mos)
     kinds = {}
     for devices, _, mos in blocks.values():
