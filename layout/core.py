@@ -1,7 +1,4 @@
-"""Draws the CCCTA core and the capacitor bank into build/gds/ (run with $PYTHON_EXE)."""
-
 import os
-import re
 import subprocess
 import sys
 
@@ -144,7 +141,6 @@ MET4 = (71, 20)
 CAPM = (89, 44)
 DIFF = (65, 20)
 LABEL = {MET3: (70, 5), MET4: (71, 5)}
-PIN = {MET3: (70, 16), MET4: (71, 16)}
 BOUNDARY = (235, 4)
 
 GRID = 0.005
@@ -377,7 +373,7 @@ class Router:
         joins adds {net: [y]} where a wire drawn elsewhere meets the trunk."""
         joins = joins or {}
         placed = {}
-        for index, net in enumerate(nets):
+        for net in nets:
             x = self.trunk_x(nets, net)
             ys = [y for y, _, _ in self.tracks.get(net, [])] + joins.get(net, [])
             if not ys:
@@ -477,23 +473,22 @@ def check_sizes(devices, names):
             raise RuntimeError(f"{name}: expected four terminals")
 
 
+def copy_names(name):
+    copies = SIZES[name][3]
+    return [name] if copies == 1 else [f"{name}.{index + 1}" for index in range(copies)]
+
+
 def check_floorplan(rows, names):
     placed = []
     for row in rows:
         for entry in row:
-            if entry.startswith("dummy:"):
-                continue
-            placed += entry.split(":")[-1].split(",")
-    for name in names:
-        copies = SIZES[name][3]
-        expected = [name] if copies == 1 else [f"{name}.{index + 1}" for index in range(copies)]
-        for item in expected:
-            if placed.count(item) != 1:
-                raise RuntimeError(f"the floorplan places {item} {placed.count(item)} times")
-    extra = set(placed) - {item for name in names for item in ([name] if SIZES[name][3] == 1 else
-                                                              [f"{name}.{k + 1}" for k in range(SIZES[name][3])])}
-    if extra:
-        raise RuntimeError(f"the floorplan names devices the schematic lacks: {sorted(extra)}")
+            if not entry.startswith("dummy:"):
+                placed += entry.split(":")[-1].split(",")
+    expected = [item for name in names for item in copy_names(name)]
+    if sorted(placed) != sorted(expected):
+        missing = sorted(set(expected) - set(placed))
+        extra = sorted(item for item in set(placed) if placed.count(item) != expected.count(item))
+        raise RuntimeError(f"the floorplan does not place each device once: missing {missing}, wrong {extra}")
 
 
 def device_kinds(devices, names):
@@ -503,15 +498,6 @@ def device_kinds(devices, names):
         finger, length, fingers, _ = SIZES[name]
         kinds[name] = (model, finger, length, fingers)
     return kinds
-
-
-def finish(top, placed, ports, path):
-    for net in ports:
-        x, low, high = placed[net]
-        label(top, MET3, net, x, high)
-    frame = top.dbbox()
-    box(top, BOUNDARY, frame.left, frame.bottom, frame.right, frame.top)
-    top.layout().write(path)
 
 
 def trunk_nets(router, ports, first=()):
