@@ -116,11 +116,13 @@ CAPBANK_ROWS = [
 ]
 
 # one quadrant of the 8 by 8 array, mirrored about both axes
+# C1 takes the outer two columns on each side and C2 the middle four, so the two nodes meet
+# along two column edges only and every group keeps its centroid at the array centre.
 QUADRANT = [
-    ["ys", "zs", "ys", "zs"],
-    ["zs", "yf", "zf", "ys"],
-    ["ys", "zf", "yf", "zs"],
-    ["zs", "ys", "zs", "ys"],
+    ["ys", "ys", "zs", "zs"],
+    ["yf", "ys", "zf", "zs"],
+    ["ys", "ys", "zs", "zs"],
+    ["ys", "yf", "zs", "zf"],
 ]
 
 # layers
@@ -563,7 +565,7 @@ def draw_capbank(layout, cells, devices, ports, unit_path):
     gap = 1.8
     pitch = size + gap
     x0 = router.left + 3.0
-    y0 = rows_top + 4.5
+    y0 = rows_top + 5.7
     pattern = unit_pattern()
     tops = {"ys": "Y", "yf": "Y", "zs": "Z", "zf": "Z", "dummy": "VSS"}
     bottoms = {"ys": "plate_y", "zs": "plate_z", "yf": "VSS", "zf": "VSS", "dummy": "VSS"}
@@ -576,15 +578,13 @@ def draw_capbank(layout, cells, devices, ports, unit_path):
             y = y0 + row * pitch
             top.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(x - plate.left, y - plate.bottom)))
 
-            # Columns alternate which side faces Y, so each gap carries one net and Y never
-            # runs beside Z.
-            y_left = col % 2 == 0
-            sides = {"Y": y_left, "plate_y": y_left, "Z": not y_left, "plate_z": not y_left}
+            # neighbouring columns share the lines in the gap between them
+            left = col % 2 == 0
 
             # top plate to the met4 line in the gap beside it
             top_net = tops[kind]
             if top_net in ("Y", "Z"):
-                if sides[top_net]:
+                if left:
                     box(top, MET4, x - gap / 2 - 0.2, y + 10, x + inset + 1.0, y + 14)
                     lines.setdefault((top_net, snap(x - gap / 2)), []).append(y + 12)
                 else:
@@ -594,7 +594,7 @@ def draw_capbank(layout, cells, devices, ports, unit_path):
             # bottom plate, by a tab, to a met2 line or down to the met1 vss line
             bottom_net = bottoms[kind]
             if bottom_net in ("plate_y", "plate_z"):
-                if sides[bottom_net]:
+                if left:
                     box(top, MET3, x - 0.6, y + 4, x + 0.1, y + 8)
                     via_x, line_x = x - 0.4, x - gap / 2
                 else:
@@ -623,13 +623,13 @@ def draw_capbank(layout, cells, devices, ports, unit_path):
     box(top, MET1, trunk["VSS"] - 0.2, y0 - 0.5, spine + 0.2, y0 - 0.1)
     via_stack(top, trunk["VSS"], y0 - 0.3, 1, 3)
 
-    # lines and collectors: y and z above the array on met3, the plates below it on met3
+    # lines and collectors on met3, Y above the array and the rest below it
     array_top = y0 + 9 * pitch + size
-    heights = {"Y": array_top + 1.6, "Z": array_top + 2.8, "plate_y": y0 - 1.6, "plate_z": y0 - 2.8}
+    heights = {"Y": array_top + 1.6, "Z": y0 - 4.0, "plate_y": y0 - 1.6, "plate_z": y0 - 2.8}
     for (net, x), ys in lines.items():
         end = heights[net]
         if net in ("Y", "Z"):
-            box(top, MET4, x - 0.2, min(ys) - 2.0, x + 0.2, end + 0.3)
+            box(top, MET4, x - 0.2, min(min(ys) - 2.0, end - 0.3), x + 0.2, max(max(ys) + 2.0, end + 0.3))
             square(top, VIA3, x, end, 0.2)
         else:
             box(top, MET2, x - 0.65, end - 0.3, x + 0.65, max(ys) + 2.0)
