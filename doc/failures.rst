@@ -138,3 +138,50 @@ Loop-gain reading of the X buffer
 With the two-slice conveyor as its load, the continuous phase of the X buffer's loop gain slipped
 a whole turn near 2 MHz, where the gain falls smoothly, and the bench printed -283 degrees for a
 margin of 77 degrees. The bench now reads the margin modulo 360.
+
+Deep n-well tap of the conveyor pockets
+---------------------------------------
+
+The first drawn core shorted VDD to Y and X (``signoff extract`` on the core). The n tap that
+ties each deep n-well ring to VDD ran along the top of the ring, and its met3 stub landed 0.2 um
+from the source stub of the first nfet in the pocket, so the two stubs merged. The tap now runs
+down the left side of the ring, clear of every device column.
+
+Off-grid vertices in the drawn core
+-----------------------------------
+
+Stub columns placed at fractions of a device's width gave vertices off the 5 nm grid, and KLayout
+reported them together with vias of the wrong size where two overlapping copies merged. Every
+coordinate of the layout script is now snapped to the grid.
+
+MIM spacing in the capacitor array
+----------------------------------
+
+With 0.4 um between each bottom plate and the met3 lines in the column gaps, Magic counted 1,324
+violations of the 1.34 um spacing between a MIM and unrelated met3 (capm.11), a rule that the
+KLayout deck holds at 0.5 um only. The plate lines moved to met2 under 0.6 um met3 tabs, and the
+gaps became 1.8 um, which also keeps the array at 0.068 mm2.
+
+Plate collectors crossing a trunk
+---------------------------------
+
+LVS of the bank found plate_y and plate_z shorted. The plate_z collector below the array ran on
+met3 to its trunk across the met3 trunk of plate_y, which reached up to its own collector. The
+trunks are now ordered so that the lower collector only crosses trunks that end below it.
+
+Coupling between Y and Z in the bank
+------------------------------------
+
+The first array interleaved C1 and C2 units and ran a Y line beside a Z line in every gap. The
+extraction showed 296 fF from Y to Z, which at 800 kHz and Rx near 20 kohm advances V2 by about
+0.8 degrees. The quad bench read a phase error of 2.08 degrees at the typical corner on the
+extracted core against 1.58 on the schematic. C1 now takes the two outer columns on each side and
+C2 the middle four, each gap carries one net, and the Z collector sits below the array while the
+Y collector sits above it. The coupling is 11 fF and every group keeps its centroid at the array
+centre.
+
+Range pin of the bank testbench
+-------------------------------
+
+The first bank testbench took range H with RANGE low and read 39.3 pF for C_H. RANGE high selects
+range H, where the switches are off. The testbench now drives RANGE high for c_h_pf.
