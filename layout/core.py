@@ -220,7 +220,7 @@ def generate_devices(kinds):
     with open(list_file, "w") as handle:
         for key, (model, wf, length, fingers) in sorted(kinds.items()):
             handle.write(f"{key} {model} w {wf} l {length} nf {fingers} m 1 guard 1 topc 0 botc 1 viagt 100\n")
-        handle.write(f"mim_unit sky130_fd_pr__cap_mim_m3_1 w 24 l 24 nx 1 ny 1\n")
+        handle.write("mim_unit sky130_fd_pr__cap_mim_m3_1 w 24 l 24 nx 1 ny 1\n")
     rc = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "magic", "sky130A.magicrc")
     env = dict(os.environ, DEVICE_LIST=list_file, DEVICE_DIR=device_dir)
     run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, os.path.join(ROOT, "layout", "devices.tcl")],
