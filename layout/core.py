@@ -550,6 +550,20 @@ def mim_unit(layout, path):
     return cell, capm.enlarged(0.2, 0.2), plate_box
 
 
+def check_units(devices, pattern, tops, bottoms):
+    drawn = {}
+    for kind in (kind for row in pattern for kind in row):
+        drawn[tops[kind], bottoms[kind]] = drawn.get((tops[kind], bottoms[kind]), 0) + 1
+    schematic = {}
+    for name, (model, nets, w, length, mult) in devices.items():
+        if "cap_mim" in model:
+            if (w, length, mult) != (24.0, 24.0, 1):
+                raise RuntimeError(f"{name}: the array draws 24 by 24 um units only")
+            schematic[tuple(nets)] = schematic.get(tuple(nets), 0) + 1
+    if drawn != schematic:
+        raise RuntimeError(f"the array draws {drawn} units, the schematic has {schematic}")
+
+
 def draw_capbank(layout, cells, devices, ports, unit_path):
     top = layout.create_cell("capbank")
     router = Router(top, 0.0)
@@ -560,7 +574,7 @@ def draw_capbank(layout, cells, devices, ports, unit_path):
     nets = trunk_nets(router, ports, ["Y", "Z", "plate_z", "plate_y", "VSS"])
     trunk = {net: router.trunk_x(nets, net) for net in nets}
 
-    # Unrelated met3 must keep 1.34 um from a mim, so every met3 tab reaches only 0.5 um into a
+    # Unrelated met3 must keep 1.34 um from a mim, so every met3 tab reaches only 0.6 um into a
     # 1.8 um gap, and the plate lines run under the tabs on met2.
     gap = 1.8
     pitch = size + gap
@@ -569,6 +583,7 @@ def draw_capbank(layout, cells, devices, ports, unit_path):
     pattern = unit_pattern()
     tops = {"ys": "Y", "yf": "Y", "zs": "Z", "zf": "Z", "dummy": "VSS"}
     bottoms = {"ys": "plate_y", "zs": "plate_z", "yf": "VSS", "zf": "VSS", "dummy": "VSS"}
+    check_units(devices, pattern, tops, bottoms)
     lines = {}
     for row in range(10):
         for col in range(10):
