@@ -98,8 +98,8 @@ SIZES = {
 CCCTA_ROWS = [
     ["xmia", "xmic", "xmicd", "xmks", "xmjs", "xmref", "xmov", "xmjo"],
     ["xmja", "xmat", "xmac", "xmacd", "xmab", "xmbt", "xmbc", "xmbcd", "xmbb"],
-    ["pocket:xm1a,xm1b", "xm2a", "xm2b", "pocket:xm3a,xm3b", "xm4a", "xm4b",
-     "xm7.1", "xm8.1", "xm8.2", "xm7.2", "xm5.1", "xm6.1", "xm6.2", "xm5.2"],
+    ["pocket:xm1a,xm1b", "xm2a", "xm2b", "pocket:xm3a,xm3b", "xm5.1", "xm6.1", "xm6.2", "xm5.2",
+     "xm4a", "xm4b", "xm7.1", "xm8.1", "xm8.2", "xm7.2"],
     ["xmt1a.1", "xmt2a.1", "xmk1a", "xmk2a"],
     ["xmt2a.2", "xmt1a.2"],
     ["dummy:xmo1a", "xmo1a.1", "xmo2a.1", "xmo2a.2", "xmo1a.2", "dummy:xmo1a", "xmt1b", "xmt2b"],
