@@ -177,11 +177,19 @@ extraction showed 296 fF from Y to Z, which at 800 kHz and Rx near 20 kohm advan
 0.8 degrees. The quad bench read a phase error of 2.08 degrees at the typical corner on the
 extracted core against 1.58 on the schematic. C1 now takes the two outer columns on each side and
 C2 the middle four, each gap carries one net, and the Z collector sits below the array while the
-Y collector sits above it. The coupling is 11 fF and every group keeps its centroid at the array
-centre.
+Y collector sits above it. The coupling is 11 fF, every group keeps its centroid at the array
+centre, and the quad bench reads 1.08 degrees at the typical corner on the extracted core.
 
 Range pin of the bank testbench
 -------------------------------
 
 The first bank testbench took range H with RANGE low and read 39.3 pF for C_H. RANGE high selects
 range H, where the switches are off. The testbench now drives RANGE high for c_h_pf.
+
+Gate contacts of the range switches
+-----------------------------------
+
+Magic's generator puts the gate contacts of a multi-finger device with l = 0.15 um alternately
+above and below the channel, because two contacts do not fit side by side. The layout script
+expects every gate contact below the channel and refused the four-finger switches. Each switch
+is now drawn as four single-finger copies of w = 10 um, which LVS merges back into one device.
