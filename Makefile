@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BLOCKS := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 
-.PHONY: all deps osc test pytest signoff blocks crossings gds clean
+.PHONY: all deps osc gds test pytest signoff blocks crossings clean
 
 all: osc
 
@@ -14,11 +14,17 @@ deps:
 # main job: whole oscillator at the typical corner from a supply ramp
 OSC_RUN := build/signoff/osc/spec/osc/tt_itune_8e-06_range_h_1.0
 
-osc: deps
+osc: deps gds
 	signoff sim signoff/piazza_sine.toml osc --corner tt --samples 0 --at itune=8e-6 --at range_h=1 -j 1 --out build/signoff/osc
 	$(PYTHON) -m sine.measure osc $(OSC_RUN)/osc.txt
 	$(PYTHON) -m sine.plot $(OSC_RUN)/osc.txt build/osc.png
 	@echo "plot: build/osc.png"
+
+# drawn cells: the core and the capacitor bank
+PYTHON_EXE ?= $(PYTHON)
+
+gds:
+	$(PYTHON_EXE) layout/core.py
 
 # tests: extractor unit tests, then sign-off of every configuration
 test: pytest signoff
@@ -26,7 +32,7 @@ test: pytest signoff
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps
+signoff: deps gds
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 # block benches of the review findings, at the typical corner and the slowest one
@@ -41,7 +47,7 @@ benches/blocks/headroom.sp: benches/blocks/headroom.py cells/cccta.spice
 # block benches once at the crossings of the specification's ranges, outside CI
 CROSSINGS := x_ss_cold,x_ff_hot_low,x_ss_passives_low,x_ff_passives_high
 
-crossings: deps benches/blocks/headroom.sp
+crossings: deps gds benches/blocks/headroom.sp
 	signoff sim signoff/crossings/crossings.toml $(BLOCKS) vcm --corner $(CROSSINGS) --samples 0 --schematic -j 2 --out build/signoff/crossings-blocks
 	signoff sim signoff/crossings/crossings.toml osc agc --corner $(CROSSINGS) --samples 0 --at itune=8e-6 --at range_h=1 -j 2 --out build/signoff/crossings-loop
 
