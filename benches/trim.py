@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -17,7 +18,23 @@ I_REF = 8e-6
 EXPONENT = 0.55
 ITUNE_MIN = 0.5e-6
 ITUNE_MAX = 32e-6
-CYCLES = 250
+
+# search
+TOLERANCE = 0.01
+RUNS = 6
+SLOPE_MIN = 0.2
+SLOPE_MAX = 1.5
+STEP_MAX = math.log(4)
+
+# run lengths in cycles of the expected frequency
+SHORT_CYCLES = 150
+LONG_CYCLES = 400
+COARSE = 0.05
+
+# settled amplitude, as the tune bench asks
+AMPLITUDE_MIN = 80e-3
+AMPLITUDE_MAX = 120e-3
+STEADY_MAX = 0.02
 
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
                     r"undefined parameter|unable to open|is not a valid", re.I | re.M)
@@ -44,7 +61,7 @@ def deck(header, netlist, parameters):
             continue
         body.append(line)
 
-    # the last .param wins, so these follow the deck's defaults
+    # the last .param wins, so these follow the deck's defaults, fexp included
     body.append(".param " + " ".join(f"{name}={value:.9g}" for name, value in parameters.items()))
     body.append(".end")
     return "\n".join(body) + "\n"
@@ -69,25 +86,89 @@ def law(f_target, range_h):
     return I_REF * (f_target / (F_REF * scale)) ** (1 / EXPONENT)
 
 
-def search(f_target, range_h, vdd, points):
+def clamp(x):
+    return min(max(x, math.log(ITUNE_MIN)), math.log(ITUNE_MAX))
+
+
+def next_point(points, target):
+    """Next log ITUNE and its expected log frequency, from the runs so far as (log I, log f)."""
+    below = [point for point in points if point[1] < target]
+    above = [point for point in points if point[1] > target]
+    low = max(below)[0] if below else None
+    high = min(above)[0] if above else None
+
+    # secant through the two nearest runs, local slope kept within a sane band
+    nearest = sorted(points, key=lambda point: abs(point[1] - target))[:2]
+    x, y = nearest[0]
+    slope = EXPONENT
+    if len(nearest) == 2 and nearest[1][0] != x:
+        slope = (nearest[1][1] - y) / (nearest[1][0] - x)
+    slope = min(max(slope, SLOPE_MIN), SLOPE_MAX)
+    step = min(max((target - y) / slope, -STEP_MAX), STEP_MAX)
+    guess = clamp(x + step)
+
+    # a secant that leaves the bracket is replaced by its midpoint
+    if low is not None and high is not None and not low < guess < high:
+        guess = (low + high) / 2
+    return guess, y + slope * (guess - x)
+
+
+def search(f_target, range_h, simulate_at):
+    """Secant on log f against log ITUNE, bracketed, ending on a settled full-length run within tolerance."""
+    target = math.log(f_target)
+    x = clamp(math.log(law(f_target, range_h)))
+    expected = math.log(F_REF * (1.0 if range_h else 0.25)) + EXPONENT * (x - math.log(I_REF))
+    cycles = SHORT_CYCLES
+    history = []
+    for run in range(RUNS):
+        itune = math.exp(x)
+        t, v1, v2 = simulate_at(run, itune, cycles, math.exp(expected))
+        rate = measure.frequency(t, v1)
+        error = rate / f_target - 1
+        print(f"run{run}_itune_ua = {itune * 1e6:.6g}", flush=True)
+        print(f"run{run}_cycles = {cycles}", flush=True)
+        print(f"run{run}_f_khz = {rate / 1e3:.6g}", flush=True)
+
+        if abs(error) <= TOLERANCE and cycles >= LONG_CYCLES:
+            try:
+                measure.settled(t, v1, AMPLITUDE_MIN, AMPLITUDE_MAX, STEADY_MAX)
+                return itune, rate, t, v1, v2
+            except measure.MeasureError as problem:
+                # a slow amplitude loop gets one longer run at the same current
+                if run == RUNS - 1 or cycles > LONG_CYCLES:
+                    raise
+                print(f"trim: run{run} {problem}, run again for longer", file=sys.stderr, flush=True)
+                cycles = 2 * LONG_CYCLES
+                expected = math.log(rate)
+                continue
+        history.append((x, math.log(rate)))
+
+        # the ends of the tuning range are hard limits
+        if x >= math.log(ITUNE_MAX) - 1e-9 and rate < f_target:
+            raise RunError(f"{rate / 1e3:.4g} kHz at the top of ITUNE, {f_target / 1e3:.4g} kHz asked")
+        if x <= math.log(ITUNE_MIN) + 1e-9 and rate > f_target:
+            raise RunError(f"{rate / 1e3:.4g} kHz at the bottom of ITUNE, {f_target / 1e3:.4g} kHz asked")
+
+        # a short run inside the tolerance is repeated at full length where it stands
+        if abs(error) <= TOLERANCE:
+            expected = math.log(rate)
+        else:
+            x, expected = next_point(history, target)
+        if abs(error) < COARSE:
+            cycles = LONG_CYCLES
+    raise RunError(f"no settled run within {TOLERANCE * 100:g} % of {f_target / 1e3:.4g} kHz after {RUNS} runs")
+
+
+def transistors(vdd, f_target, range_h, points):
     header = Path(environment("HEADER"))
     netlist = Path(environment("NETLIST"))
     folder = Path(environment("DIR"))
 
-    # seed from the tuning law, then one correction from the measured frequency
-    itune = law(f_target, range_h)
-    for step in range(2):
-        itune = min(max(itune, ITUNE_MIN), ITUNE_MAX)
-        # the first run only finds the frequency, so it takes the coarse step
+    def simulate_at(run, itune, cycles, expected):
         parameters = {"vdd": vdd, "itune": itune, "range_h": range_h, "f_target": f_target,
-                      "cycles": CYCLES, "points": points if step else 100}
-        t, v1, v2 = simulate(folder / f"step{step}", header, netlist, parameters)
-        rate = measure.frequency(t, v1)
-        print(f"step{step}_itune_ua = {itune * 1e6:.6g}", flush=True)
-        print(f"step{step}_f_khz = {rate / 1e3:.6g}", flush=True)
-        if step == 0:
-            itune *= (f_target / rate) ** (1 / EXPONENT)
-    return itune, rate, t, v1, v2
+                      "cycles": cycles, "points": points, "fexp": expected}
+        return simulate(folder / f"run{run}", header, netlist, parameters)
+    return simulate_at
 
 
 def main(argv):
@@ -98,21 +179,21 @@ def main(argv):
         f_target = float(environment("F_TARGET"))
         range_h = int(float(environment("RANGE_H")))
         vdd = float(environment("VDD"))
-        points = 400 if argv[1] == "thd" else 100
-        itune, rate, t, v1, v2 = search(f_target, range_h, vdd, points)
+        points = 200 if argv[1] == "thd" else 100
+        itune, rate, t, v1, v2 = search(f_target, range_h, transistors(vdd, f_target, range_h, points))
         print(f"itune_ua = {itune * 1e6:.6g}")
         print(f"f_khz = {rate / 1e3:.6g}")
         print(f"f_err_pct = {100 * (rate / f_target - 1):.6g}")
-        first = measure.amplitude(t, v1)
-        second = measure.amplitude(t, v2)
-        print(f"v1_mv = {first * 1e3:.6g}")
+        size, change = measure.settled(t, v1, AMPLITUDE_MIN, AMPLITUDE_MAX, STEADY_MAX)
+        print(f"v1_mv = {size * 1e3:.6g}")
+        print(f"steady_pct = {change * 100:.6g}")
+        distortion = measure.harmonic_sizes(t, v1)
+        for order in (2, 3, 4, 5):
+            print(f"hd{order}_pct = {distortion[order]:.6g}")
         if argv[1] == "quad":
-            lead = measure.phase(t, v1, v2)
-            print(f"phase_deg = {lead:.6g}")
-            print(f"phase_err_deg = {abs(lead - 90):.6g}")
-            print(f"ratio = {first / second:.6g}")
-        else:
-            print(f"thd_pct = {measure.thd(t, v1):.6g}")
+            for name, value in measure.quadrature(t, v1, v2).items():
+                print(f"{name} = {value:.6g}")
+        print(f"thd_pct = {measure.thd(t, v1):.6g}")
     except (RunError, measure.MeasureError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

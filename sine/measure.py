@@ -297,7 +297,7 @@ def range_changes(t, pin):
     return found
 
 
-def thd(t, v, cycles=16, harmonics=range(2, 10)):
+def _spectrum(t, v, cycles, highest):
     t, v = _check(t, v)
     rate = frequency(t, v, cycles)
     begin = t[-1] - cycles / rate
@@ -306,20 +306,56 @@ def thd(t, v, cycles=16, harmonics=range(2, 10)):
     raw = np.count_nonzero(t >= begin)
     if raw < THD_RAW_POINTS * cycles:
         raise MeasureError(f"{raw} points in {cycles} cycles, at least {THD_RAW_POINTS} a cycle needed")
-    harmonics = list(harmonics)
     count = THD_POINTS * cycles
-    if max(harmonics) * cycles >= count // 2:
+    if highest * cycles >= count // 2:
         raise MeasureError("too few points a cycle for the highest harmonic")
 
     # uniform resampling over whole periods, endpoint excluded
     grid = begin + np.arange(count) * (cycles / rate) / count
     first = max(np.searchsorted(t, begin) - 3, 0)
     spectrum = np.abs(np.fft.rfft(CubicSpline(t[first:], v[first:])(grid)))
-    fundamental = spectrum[cycles]
-    if fundamental <= 0:
+    if spectrum[cycles] <= 0:
         raise MeasureError("no fundamental")
-    power = sum(spectrum[h * cycles] ** 2 for h in harmonics)
-    return float(100 * math.sqrt(power) / fundamental)
+    return spectrum[cycles * np.arange(highest + 1)] / spectrum[cycles]
+
+
+def harmonic_sizes(t, v, cycles=16, highest=9):
+    """Each harmonic against the fundamental in percent, indexed by its order (index 1 reads 100)."""
+    return 100 * _spectrum(t, v, cycles, highest)
+
+
+def thd(t, v, cycles=16, harmonics=range(2, 10)):
+    harmonics = list(harmonics)
+    sizes = _spectrum(t, v, cycles, max(harmonics))
+    return float(100 * math.sqrt(sum(sizes[h] ** 2 for h in harmonics)))
+
+
+def settled(t, v, low, high, steady_max, cycles=20):
+    """Amplitude and its relative drift over the last cycles, refused outside low..high or above steady_max."""
+    t, v = _check(t, v)
+    size = amplitude(t, v, cycles)
+    change = steady(t, v, cycles)
+    if not low <= size <= high:
+        raise MeasureError(f"amplitude {size * 1e3:.4g} mV outside {low * 1e3:g} to {high * 1e3:g} mV")
+    if abs(change) > steady_max:
+        raise MeasureError(f"amplitude changes by {change * 100:.3g} % over the measured cycles")
+    return size, change
+
+
+def quadrature(t, v1, v2, cycles=20):
+    """Lead of v1 over v2 by crossings and by fundamentals, errors from 90 degrees, and the amplitude ratio."""
+    t, v1, v2 = _check(t, v1, v2)
+    crossing = phase(t, v1, v2, cycles)
+    fundamental = fundamental_phase(t, v1, v2, cycles)
+    figures = {
+        "phase_cross_deg": crossing,
+        "phase_fund_deg": fundamental,
+        "phase_cross_err_deg": abs(crossing - 90),
+        "phase_fund_err_deg": abs(fundamental - 90),
+    }
+    figures["phase_err_deg"] = max(figures["phase_cross_err_deg"], figures["phase_fund_err_deg"])
+    figures["ratio"] = amplitude(t, v1, cycles) / amplitude(t, v2, cycles)
+    return figures
 
 
 def tones(t, injection, count):
@@ -480,6 +516,18 @@ def _thd(arguments):
     _report("f_khz", frequency(t, v1) / 1e3)
 
 
+def _quad(arguments):
+    t, v1, v2 = load_wrdata(arguments.file, 2)
+    _report("f_khz", frequency(t, v1) / 1e3)
+    size, change = settled(t, v1, arguments.amplitude_min * 1e-3, arguments.amplitude_max * 1e-3,
+                           arguments.steady_max)
+    _report("v1_mv", size * 1e3)
+    _report("steady_pct", change * 100)
+    for name, value in quadrature(t, v1, v2).items():
+        _report(name, value)
+    _report("thd_pct", thd(t, v1))
+
+
 def _rangeswitch(arguments):
     t, v1, pin = load_wrdata(arguments.file, 2)
     changes = range_changes(t, pin)
@@ -546,6 +594,12 @@ def main(argv=None):
     loop.add_argument("--tones", type=int, default=4, help="number of injected tones")
     loop.add_argument("--window", type=float, default=0.5, help="share of the record, from its end, that is analysed")
     loop.set_defaults(run=_agc)
+    quad = commands.add_parser("quad", help="v(v1) v(v2), settled")
+    quad.add_argument("file")
+    quad.add_argument("--amplitude-min", type=float, default=80, help="mV")
+    quad.add_argument("--amplitude-max", type=float, default=120, help="mV")
+    quad.add_argument("--steady-max", type=float, default=0.02, help="largest relative amplitude change")
+    quad.set_defaults(run=_quad)
     distortion = commands.add_parser("thd", help="v(v1) over whole cycles")
     distortion.add_argument("file")
     distortion.set_defaults(run=_thd)

@@ -451,8 +451,8 @@ def test_cli_thd(tmp_path):
     assert figures["f_khz"] == pytest.approx(200, rel=1e-4)
 
 
-COUNTS = {"osc": 4, "tune": 2, "thd": 1, "rangeswitch": 2}
-FIRST = {"osc": "phase_deg", "tune": "f_khz", "thd": "thd_pct", "rangeswitch": "to_l_cycles"}
+COUNTS = {"osc": 4, "tune": 2, "thd": 1, "rangeswitch": 2, "quad": 2}
+FIRST = {"osc": "phase_deg", "tune": "f_khz", "thd": "thd_pct", "rangeswitch": "to_l_cycles", "quad": "phase_err_deg"}
 
 
 @pytest.mark.parametrize("command", COUNTS)

@@ -1,0 +1,109 @@
+import importlib.util
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from sine.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = importlib.util.spec_from_file_location("trim", ROOT / "benches" / "trim.py")
+trim = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(trim)
+
+LEVEL = 0.8
+
+
+def kinked(knee=12e-6, below=0.35, above=1.1, at_knee=600e3):
+    """Frequency against ITUNE with a slope that changes threefold at a knee, as across the slices."""
+    def rate(itune):
+        slope = below if itune < knee else above
+        return at_knee * (itune / knee) ** slope
+    return rate
+
+
+class Oscillator:
+    """Stands in for the transistor run, so the search can be followed run by run."""
+
+    def __init__(self, law, size=0.1, growth=0.0, points=40):
+        self.law = law
+        self.size = size
+        self.growth = growth
+        self.points = points
+        self.runs = []
+
+    def __call__(self, run, itune, cycles, expected):
+        rate = self.law(itune)
+        self.runs.append((itune, cycles, rate))
+
+        # the run lasts cycles of the expected frequency, as the deck does
+        length = cycles / expected
+        count = int(length * rate * self.points)
+        t = np.linspace(0, length, count)
+        # any drift happens over the last tenth of the run
+        scale = 1 + self.growth * np.clip(10 * t / length - 9, 0, 1)
+        v1 = LEVEL + self.size * scale * np.sin(2 * np.pi * rate * t)
+        v2 = LEVEL + self.size * np.sin(2 * np.pi * rate * t - np.pi / 2)
+        return t, v1, v2
+
+
+@pytest.mark.parametrize("f_target,range_h", [(800e3, 1), (200e3, 1), (50e3, 0), (200e3, 0), (430e3, 1)])
+@pytest.mark.parametrize("knee", [3e-6, 12e-6])
+def test_search_lands_within_tolerance(f_target, range_h, knee):
+    oscillator = Oscillator(kinked(knee=knee, at_knee=600e3 * (1 if range_h else 0.25) * (knee / 12e-6) ** 0.6))
+    itune, rate, t, v1, v2 = trim.search(f_target, range_h, oscillator)
+    assert abs(rate / f_target - 1) <= 0.01
+    assert rate == pytest.approx(oscillator.law(itune), rel=1e-3)
+    assert len(oscillator.runs) <= 6
+    assert oscillator.runs[-1][1] == trim.LONG_CYCLES
+    assert trim.ITUNE_MIN <= itune <= trim.ITUNE_MAX
+
+
+def test_search_counts_cycles_of_the_measured_frequency():
+    # a law four times off the typical one still gives every long run its full count of cycles
+    oscillator = Oscillator(lambda itune: 4 * kinked()(itune))
+    trim.search(800e3, 1, oscillator)
+    for itune, cycles, rate in oscillator.runs[1:]:
+        assert oscillator.law(itune) == pytest.approx(rate)
+    itune, cycles, rate = oscillator.runs[-1]
+    assert cycles == trim.LONG_CYCLES
+
+
+@pytest.mark.parametrize("scale,reason", [(0.3, "top"), (8.0, "bottom")])
+def test_search_refuses_a_target_out_of_range(scale, reason):
+    oscillator = Oscillator(lambda itune: scale * kinked()(itune))
+    with pytest.raises(trim.RunError, match=reason):
+        trim.search(800e3 if scale < 1 else 50e3, 1 if scale < 1 else 0, oscillator)
+    assert len(oscillator.runs) <= 6
+
+
+@pytest.mark.parametrize("size", [0.07, 0.13])
+def test_search_refuses_an_amplitude_out_of_band(size):
+    oscillator = Oscillator(kinked(), size=size)
+    with pytest.raises(MeasureError, match="amplitude"):
+        trim.search(800e3, 1, oscillator)
+
+
+@pytest.mark.parametrize("growth", [-0.1, 0.1])
+def test_search_refuses_an_unsettled_amplitude(growth):
+    oscillator = Oscillator(kinked(), growth=growth)
+    with pytest.raises(MeasureError, match="changes"):
+        trim.search(800e3, 1, oscillator)
+
+    # one longer run at the landed current before it gives up
+    assert oscillator.runs[-1][1] == 2 * trim.LONG_CYCLES
+    assert oscillator.runs[-1][0] == oscillator.runs[-2][0]
+
+
+def test_next_point_stays_inside_the_bracket():
+    target = math.log(800e3)
+    history = [(math.log(10e-6), math.log(570e3)), (math.log(20e-6), math.log(990e3))]
+    guess, expected = trim.next_point(history, target)
+    assert math.log(10e-6) < guess < math.log(20e-6)
+
+    # a secant thrown outside by a flat pair is replaced by the midpoint
+    history = [(math.log(10e-6), math.log(570e3)), (math.log(10.1e-6), math.log(571e3)),
+               (math.log(20e-6), math.log(990e3))]
+    guess, _ = trim.next_point(history, target)
+    assert math.log(10.1e-6) < guess < math.log(20e-6)
