@@ -35,11 +35,11 @@ xmac low_sink low_gate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 mult=3 m=3 ad
 xmacd low_sink low_sink VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 mult=3 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmab low_p low_sink VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak inversion, low vdsat under low_p
 
-* high slice bias, 1/3 of the overflow
-xmbt high_n knee VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbc high_sink knee VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbcd high_sink high_sink VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbb high_p high_sink VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* high slice bias, half of the overflow
+xmbt high_n knee VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 mult=6 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbc high_sink knee VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 mult=6 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbcd high_sink high_sink VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 mult=6 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbb high_p high_sink VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 mult=6 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * low slice
 * The nfet wells sit on their own sources (deep nwell), so the n half loses no headroom to body
@@ -50,10 +50,10 @@ xm3a copy_n low_n X X sky130_fd_pr__nfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.5
 xm4a copy_p low_p X X sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * high slice
-xm1b high_n high_n Y Y sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ short l for little capacitance on the copy nodes
-xm2b high_p high_p Y Y sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ weak inversion for headroom at ss, 32 ua
-xm3b copy_n high_n X X sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm4b copy_p high_p X X sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm1b high_n high_n Y Y sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ moderate inversion, hd3 of the x current under 3 % at 800 khz
+xm2b high_p high_p Y Y sky130_fd_pr__pfet_01v8_lvt w=9 l=0.75 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ w/l 8 times the n side, least hd2 at 800 khz
+xm3b copy_n high_n X X sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm4b copy_p high_p X X sky130_fd_pr__pfet_01v8_lvt w=9 l=0.75 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
 * z copy
 xm5 copy_n copy_n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=22 l=1 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ wide for the x current peaks at ss, 32 ua
