@@ -91,18 +91,27 @@ def clamp(x):
 
 
 def next_point(points, target):
-    """Next log ITUNE and its expected log frequency, from the runs so far as (log I, log f)."""
-    below = [point for point in points if point[1] < target]
-    above = [point for point in points if point[1] > target]
-    low = max(below)[0] if below else None
-    high = min(above)[0] if above else None
+    """Next log ITUNE and its expected log frequency, from the runs so far as (log I, log f, cycles)."""
 
-    # secant through the two nearest runs, local slope kept within a sane band
-    nearest = sorted(points, key=lambda point: abs(point[1] - target))[:2]
-    x, y = nearest[0]
+    # short runs end before the amplitude settles, so once a full-length run exists it anchors the
+    # step and the bracket, and the short runs lend only their slope
+    longest = max(cycles for _, _, cycles in points)
+    trusted = [point for point in points if point[2] == longest]
+    below = [x for x, y, _ in trusted if y < target]
+    above = [x for x, y, _ in trusted if y > target]
+    low = max(below) if below else None
+    high = min(above) if above else None
+    x, y, _ = min(trusted, key=lambda point: abs(point[1] - target))
+
+    # secant through the two nearest runs of one length, local slope kept within a sane band
     slope = EXPONENT
-    if len(nearest) == 2 and nearest[1][0] != x:
-        slope = (nearest[1][1] - y) / (nearest[1][0] - x)
+    for length in sorted({cycles for _, _, cycles in points}, reverse=True):
+        same = sorted((point for point in points if point[2] == length), key=lambda point: abs(point[1] - target))
+        pairs = [(first, second) for first in same for second in same if first[0] < second[0]]
+        if pairs:
+            first, second = min(pairs, key=lambda pair: abs(pair[0][1] - target) + abs(pair[1][1] - target))
+            slope = (second[1] - first[1]) / (second[0] - first[0])
+            break
     slope = min(max(slope, SLOPE_MIN), SLOPE_MAX)
     step = min(max((target - y) / slope, -STEP_MAX), STEP_MAX)
     guess = clamp(x + step)
@@ -141,7 +150,7 @@ def search(f_target, range_h, simulate_at):
                 cycles = 2 * LONG_CYCLES
                 expected = math.log(rate)
                 continue
-        history.append((x, math.log(rate)))
+        history.append((x, math.log(rate), cycles))
 
         # the ends of the tuning range are hard limits
         if x >= math.log(ITUNE_MAX) - 1e-9 and rate < f_target:
@@ -190,6 +199,10 @@ def main(argv):
         distortion = measure.harmonic_sizes(t, v1)
         for order in (2, 3, 4, 5):
             print(f"hd{order}_pct = {distortion[order]:.6g}")
+
+        # the whole spectrum behind thd_pct stays beside the runs
+        lines = [f"{order} {distortion[order]:.6g}" for order in range(1, len(distortion))]
+        (Path(environment("DIR")) / "spectrum.txt").write_text("order pct\n" + "\n".join(lines) + "\n")
         if argv[1] == "quad":
             for name, value in measure.quadrature(t, v1, v2).items():
                 print(f"{name} = {value:.6g}")

@@ -98,12 +98,44 @@ def test_search_refuses_an_unsettled_amplitude(growth):
 
 def test_next_point_stays_inside_the_bracket():
     target = math.log(800e3)
-    history = [(math.log(10e-6), math.log(570e3)), (math.log(20e-6), math.log(990e3))]
+    history = [(math.log(10e-6), math.log(570e3), 400), (math.log(20e-6), math.log(990e3), 400)]
     guess, expected = trim.next_point(history, target)
     assert math.log(10e-6) < guess < math.log(20e-6)
 
     # a secant thrown outside by a flat pair is replaced by the midpoint
-    history = [(math.log(10e-6), math.log(570e3)), (math.log(10.1e-6), math.log(571e3)),
-               (math.log(20e-6), math.log(990e3))]
+    history = [(math.log(10e-6), math.log(570e3), 400), (math.log(10.1e-6), math.log(571e3), 400),
+               (math.log(20e-6), math.log(990e3), 400)]
     guess, _ = trim.next_point(history, target)
     assert math.log(10.1e-6) < guess < math.log(20e-6)
+
+
+def test_next_point_anchors_on_the_long_run():
+    # two short runs give the slope, the long run at the same current as the second gives the level
+    target = math.log(200e3)
+    x0, x1 = math.log(0.84e-6), math.log(1.04e-6)
+    history = [(x0, math.log(178e3), 150), (x1, math.log(198.7e3), 150), (x1, math.log(195e3), 400)]
+    guess, expected = trim.next_point(history, target)
+    slope = math.log(198.7 / 178) / (x1 - x0)
+    assert guess == pytest.approx(x1 + math.log(200 / 195) / slope, abs=1e-9)
+    assert expected == pytest.approx(target, abs=1e-9)
+
+
+class Lagging(Oscillator):
+    """Short runs read a frequency 2 % high, as an amplitude that has not settled does."""
+
+    def __call__(self, run, itune, cycles, expected):
+        scale = 1.02 if cycles < trim.LONG_CYCLES else 1.0
+        law = self.law
+        self.law = lambda current: scale * law(current)
+        try:
+            return super().__call__(run, itune, cycles, expected)
+        finally:
+            self.law = law
+
+
+@pytest.mark.parametrize("f_target", [200e3, 204e3, 800e3])
+def test_search_recovers_from_biased_short_runs(f_target):
+    oscillator = Lagging(kinked(knee=3e-6, at_knee=150e3))
+    itune, rate, *_ = trim.search(f_target, 1, oscillator)
+    assert abs(rate / f_target - 1) <= 0.01
+    assert len(oscillator.runs) <= 6
