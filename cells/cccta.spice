@@ -45,9 +45,9 @@ xmbb high_p high_sink VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 mult=6 m=6 ad=0.58
 * The nfet wells sit on their own sources (deep nwell), so the n half loses no headroom to body
 * effect and sees the same y - x as the p half.
 xm1a low_n low_n Y Y sky130_fd_pr__nfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ moderate inversion at 0.3 ua, hd3 under 2.5 %
-xm2a low_p low_p Y Y sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ n to p ratio for the least hd2 over corners
+xm2a low_p low_p Y Y sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ n to p ratio for the least hd2 over corners
 xm3a copy_n low_n X X sky130_fd_pr__nfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm4a copy_p low_p X X sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm4a copy_p low_p X X sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * high slice
 xm1b high_n high_n Y Y sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ moderate inversion, hd3 of the x current under 3 % at 800 khz
