@@ -135,7 +135,7 @@ def search(f_target, range_h, simulate_at):
         rate = measure.frequency(t, v1)
         error = rate / f_target - 1
         print(f"run{run}_itune_ua = {itune * 1e6:.6g}", flush=True)
-        print(f"run{run}_cycles = {cycles}", flush=True)
+        print(f"run{run}_cycles = {rate * (t[-1] - t[0]):.6g}", flush=True)
         print(f"run{run}_f_khz = {rate / 1e3:.6g}", flush=True)
 
         if abs(error) <= TOLERANCE and cycles >= LONG_CYCLES:

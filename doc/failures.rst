@@ -138,3 +138,39 @@ Loop-gain reading of the X buffer
 With the two-slice conveyor as its load, the continuous phase of the X buffer's loop gain slipped
 a whole turn near 2 MHz, where the gain falls smoothly, and the bench printed -283 degrees for a
 margin of 77 degrees. The bench now reads the margin modulo 360.
+
+Trim search across the conveyor knee
+------------------------------------
+
+The first trim search took two steps of the typical tuning law (f proportional to ITUNE to the
+power 0.55). Near 800 kHz the conveyor hands its bias from the low slice to the high one, and the
+local exponent there is about 0.9 at ss, 1.71 V, 0 C, so the second step landed at 986 kHz at
+that corner and 686 kHz at ff, 1.89 V, 0 C. The phase and ratio rows were judged at those
+frequencies. The search is now a secant on log f against log ITUNE, bracketed within 0.5 to
+32 uA, with at most six runs. Coarse steps run 150 cycles, and the figure comes from a run of
+400 cycles of the measured frequency, which must land within 1 % of the target with V1 between
+80 and 120 mV and steady within 2 % over its last 20 cycles. Otherwise the bench refuses. Short
+runs read up to 2 % high at 200 kHz because the amplitude has not settled, so once a full-length
+run exists it anchors the next step and the short runs only lend their slope.
+
+Crossing phase at the top of range H
+------------------------------------
+
+At ss, 1.71 V, 0 C and 800 kHz the crossing phase was 2.54 deg from quadrature while the
+fundamentals were 0.59 deg from it. The high conveyor slice (nfet 3/0.5, pfet 12/0.5 at 1.1 uA)
+sat in weak inversion with its n half steeper than its p half, so a DC sweep of Y with Z held
+gave 12.9 % HD2 and 8.0 % HD3 in the X current at 98 mV. Through the two integrators that
+reached V1 as 2.4 % HD2 and 1.2 % HD3, and Z as 4.9 % and 3.3 %. Widening the pfet alone only
+brought the HD2 to 11.7 %. The slice is now nfet 1.5/1 and pfet 9/0.75 in moderate inversion,
+with its W/L ratio set for the least HD2, and its bias raised from a third to half of the
+overflow so that the large-signal Rx stays at 18 kohm. The X current has 0.1 % HD2 and 2.7 %
+HD3 there, V1 has 0.56 % and 0.52 %, and the phase error is 0.26 deg.
+
+Low slice HD2 at the fast corners
+---------------------------------
+
+At 200 kHz at ff, 1.89 V, 0 C (ITUNE 0.57 uA) the THD of V1 was 1.25 %, mostly HD2, because
+the low slice's n half is relatively stronger at the fast corner (4.6 % HD2 in the X current).
+The same slice carries 800 kHz at ff, 1.89 V, 85 C, where the THD was 1.33 %. The low slice pfet
+is now 2.5/1 instead of 2/1, which brings the X current HD2 to 3.0 % at the worst corner and
+keeps it under 1 % at the others. The THD at 200 kHz at ff, 1.89 V, 0 C is now 0.89 %.
