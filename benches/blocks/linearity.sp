@@ -2,11 +2,11 @@ cccta linearity at full swing at the thd point
 .option num_threads=1
 
 * itune near 200 khz in range h at the typical corner
-.param itune=0.9e-6 level=0.79 swing=0.1 f=200e3
+.param vdd=1.8 itune=0.9e-6 level=0.79 swing=0.1 f=200e3
 .csparam f={f}
 .csparam swing={swing}
 
-vdd vdd 0 1.8
+vdd vdd 0 {vdd}
 * bias sinks as the bias block gives them, through the 1 g and 1 pf of a cascoded mirror
 .subckt sinks ia ibt ibl
 iia ia 0 {itune / 4}
