@@ -194,6 +194,19 @@ above and below the channel, because two contacts do not fit side by side. The l
 expects every gate contact below the channel and refused the four-finger switches. Each switch
 is now drawn as four single-finger copies of w = 10 um, which LVS merges back into one device.
 
+Drawn fingers outside the schematic's width bin
+-----------------------------------------------
+
+The kit's models are binned by finger width, and Magic extracts every finger as its own device.
+The high slice pfets (xm2b, xm4b, 9/0.75) were first drawn as two fingers of 4.5 um and the
+amplitude and loss pairs (24/1) as four of 6 um, which put the extraction in a narrower bin than
+the schematic. Both are now drawn with fingers of at least 7 um (xm2b and xm4b as one finger,
+the pairs as two copies of 12 um), so they share the schematic's bin. The low slice OTA pair
+(xmo1a, xmo2a, 8/2) keeps two copies of 4 um for its common centroid, and the extracted gm at
+ITUNE 8 uA is 41.7 uS against 42.9 uS on the schematic at the typical corner. One 8 um finger
+each gives 43.0 uS. The Z copy nfets (xm7, xm8, 6/1) are drawn as two copies of 3 um for the
+same reason.
+
 Trim search across the conveyor knee
 ------------------------------------
 

@@ -9,7 +9,9 @@ OUT = os.path.join(ROOT, "build", "gds")
 
 # device table: finger width, length, fingers, copies
 # The drawn width (finger width times fingers times copies) must equal the schematic's w times
-# mult, so a resize in cells/*.spice is one line here.
+# mult, so a resize in cells/*.spice is one line here. The kit's models are binned by finger
+# width, so a finger is kept in the bin of the schematic's w unless a matched pair needs the split
+# (xmo1a/xmo2a and xm7/xm8 still fall in a narrower bin).
 SIZES = {
     # cccta bias
     "xmia": (2, 2, 2, 1),
