@@ -515,8 +515,16 @@ def draw_cccta(layout, cells, devices, ports):
     top = layout.create_cell("cccta")
     router = Router(top, 0.0)
     draw_rows(top, CCCTA_ROWS, devices, cells, router, ["VDD", "VSS"] + ports, 0.0)
-    placed = router.trunks(trunk_nets(router, ports))
-    return top, placed
+
+    # A port that stays in one channel is labelled on its own track and gets no trunk, which
+    # keeps X off the long run to the left edge.
+    local = [net for net in ports if len(router.tracks.get(net, [])) == 1]
+    placed = router.trunks(trunk_nets(router, [net for net in ports if net not in local]))
+    labels = {net: (MET3, x, high) for net, (x, low, high) in placed.items() if net in ports}
+    for net in local:
+        y, low, high = router.tracks[net][0]
+        labels[net] = (MET4, snap((low + high) / 2), y)
+    return top, labels
 
 
 def unit_pattern():
@@ -657,7 +665,7 @@ def draw_capbank(layout, cells, devices, ports, unit_path):
         box(top, MET3, trunk[net] - 0.3, y - 0.3, max(xs) + 0.3, y + 0.3)
         joins.setdefault(net, []).append(y)
     placed = router.trunks(nets, joins)
-    return top, placed
+    return top, {net: (MET3, x, high) for net, (x, low, high) in placed.items() if net in ports}
 
 
 def main():
@@ -679,12 +687,12 @@ def main():
         layout.dbu = 0.001
         cells = {device: load_device(layout, device, files[device]) for device in mos}
         if name == "cccta":
-            top, placed = draw_cccta(layout, cells, devices, ports)
+            top, labels = draw_cccta(layout, cells, devices, ports)
         else:
-            top, placed = draw_capbank(layout, cells, devices, ports, files["mim_unit"])
+            top, labels = draw_capbank(layout, cells, devices, ports, files["mim_unit"])
         for net in ports:
-            x, low, high = placed[net]
-            label(top, MET3, net, x, high)
+            spec, x, y = labels[net]
+            label(top, spec, net, x, y)
         frame = top.dbbox()
         box(top, BOUNDARY, frame.left, frame.bottom, frame.right, frame.top)
         options = db.SaveLayoutOptions()
