@@ -352,6 +352,8 @@ class Router:
         self.top = top
         self.left = left
         self.tracks = {}
+        self.channels = {}
+        self.jumped = set()
 
     def channel(self, base, stubs, order):
         nets = []
@@ -369,7 +371,43 @@ class Router:
                 via_stack(self.top, x, y, 3, 4)
                 xs.append(x)
             self.tracks.setdefault(net, []).append((y, min(xs), max(xs)))
+            self.channels.setdefault(net, []).append(base)
         return base + 0.4 + len(nets) * PITCH
+
+    def jumpers(self, nets):
+        """Joins each net whose two tracks lie in neighbouring channels by a met3 jumper through
+        the row between them, at the free place that adds the least track."""
+        bases = sorted({base for net in self.channels for base in self.channels[net]})
+        clear = WIRE / 2 + 0.35
+        for net in nets:
+            tracks = self.tracks.get(net, [])
+            if len(tracks) != 2 or net in self.jumped:
+                continue
+            first, second = sorted(self.channels[net])
+            if bases.index(second) - bases.index(first) != 1:
+                continue
+            (y1, low1, high1), (y2, low2, high2) = sorted(tracks)
+            band = db.DBox(min(low1, low2) - 1.0, y1 - clear, max(high1, high2) + 1.0, y2 + clear)
+            metal = db.Region(self.top.begin_shapes_rec(layer(self.top.layout(), MET3)))
+            blocked = sorted((shape.left - clear, shape.right + clear) for shape in
+                             (polygon.bbox().to_dtype(self.top.layout().dbu) for polygon in
+                              metal.interacting(db.Region(band.to_itype(self.top.layout().dbu))).each()))
+            best = None
+            x = snap(min(low1, low2))
+            while x <= max(high1, high2):
+                if not any(start < x < end for start, end in blocked):
+                    cost = sum(max(0.0, low - x) + max(0.0, x - high) for low, high in ((low1, high1), (low2, high2)))
+                    if best is None or cost < best[0]:
+                        best = (cost, x)
+                x = snap(x + 0.1)
+            if best is None:
+                continue
+            x = best[1]
+            box(self.top, MET3, x - WIRE / 2, y1 - WIRE / 2, x + WIRE / 2, y2 + WIRE / 2)
+            via_stack(self.top, x, y1, 3, 4)
+            via_stack(self.top, x, y2, 3, 4)
+            self.tracks[net] = [(y, min(low, x), max(high, x)) for y, low, high in tracks]
+            self.jumped.add(net)
 
     def trunks(self, nets, joins=None):
         """Draws a met3 trunk for each of nets, in order away from the block, and the tracks.
@@ -387,7 +425,7 @@ class Router:
                 via_stack(self.top, x, y, 3, 4)
             placed[net] = (x, min(ys), max(ys))
         for net, tracks in self.tracks.items():
-            if len(tracks) > 1 and net not in placed:
+            if len(tracks) > 1 and net not in placed and net not in self.jumped:
                 raise RuntimeError(f"net {net} spans channels but has no trunk")
             for y, low, high in tracks:
                 if net in placed:
@@ -507,7 +545,8 @@ def device_kinds(devices, names):
 def trunk_nets(router, ports, first=()):
     nets = list(first)
     nets += [net for net in ports if net not in nets]
-    nets += [net for net, tracks in router.tracks.items() if len(tracks) > 1 and net not in nets]
+    nets += [net for net, tracks in router.tracks.items()
+             if len(tracks) > 1 and net not in nets and net not in router.jumped]
     return nets
 
 
@@ -515,6 +554,9 @@ def draw_cccta(layout, cells, devices, ports):
     top = layout.create_cell("cccta")
     router = Router(top, 0.0)
     draw_rows(top, CCCTA_ROWS, devices, cells, router, ["VDD", "VSS"] + ports, 0.0)
+
+    # the conveyor's gate lines hop from the bias row on short jumpers, not over the left edge
+    router.jumpers(["low_n", "high_n", "low_p", "high_p"])
 
     # A port that stays in one channel is labelled on its own track and gets no trunk, which
     # keeps X off the long run to the left edge.
