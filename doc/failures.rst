@@ -207,6 +207,19 @@ ITUNE 8 uA is 41.7 uS against 42.9 uS on the schematic at the typical corner. On
 each gives 43.0 uS. The Z copy nfets (xm7, xm8, 6/1) are drawn as two copies of 3 um for the
 same reason.
 
+Quadrature phase on the drawn core
+----------------------------------
+
+With both cells drawn, the fundamental phase error at 800 kHz rose from 0.51 to 1.13 deg at the
+typical corner and from 0.28 to 0.69 deg at ss, 1.71 V, 0 C (quad testbench, no mismatch).
+Only the integrator that makes Z from Y sets the phase between V1 and V2, and with the bank
+alone drawn the error stayed at 0.29 deg, so the delay sits in the conveyor's own nodes. Every
+port and every net that spanned two rows ran on a trunk at the left edge of the core, so X and
+the four gate lines of the translinear loop (low_n, high_n, low_p, high_p) carried 35 to 52 fF
+each. Ports that stay in one channel are now labelled on their track, and the gate lines cross
+from the bias row on short met3 jumpers. X is 43 fF and the gate lines 23 to 32 fF, and the
+error is 1.00 deg at the typical corner and 0.58 deg at ss, 1.71 V, 0 C.
+
 Trim search across the conveyor knee
 ------------------------------------
 
