@@ -9,7 +9,9 @@ OUT = os.path.join(ROOT, "build", "gds")
 
 # device table: finger width, length, fingers, copies
 # The drawn width (finger width times fingers times copies) must equal the schematic's w times
-# mult, so a resize in cells/*.spice is one line here.
+# mult, so a resize in cells/*.spice is one line here. The kit's models are binned by finger
+# width, so a finger is kept in the bin of the schematic's w unless a matched pair needs the split
+# (xmo1a/xmo2a and xm7/xm8 still fall in a narrower bin).
 SIZES = {
     # cccta bias
     "xmia": (2, 2, 2, 1),
@@ -25,19 +27,19 @@ SIZES = {
     "xmac": (2, 4, 3, 1),
     "xmacd": (2, 4, 3, 1),
     "xmab": (2, 4, 4, 1),
-    "xmbt": (2, 1, 4, 1),
-    "xmbc": (2, 1, 4, 1),
-    "xmbcd": (2, 1, 4, 1),
-    "xmbb": (2, 1, 4, 1),
+    "xmbt": (2, 1, 6, 1),
+    "xmbc": (2, 1, 6, 1),
+    "xmbcd": (2, 1, 6, 1),
+    "xmbb": (2, 1, 6, 1),
     # conveyor
     "xm1a": (1, 3, 1, 1),
-    "xm2a": (2, 1, 1, 1),
+    "xm2a": (2.5, 1, 1, 1),
     "xm3a": (1, 3, 1, 1),
-    "xm4a": (2, 1, 1, 1),
-    "xm1b": (3, 0.5, 1, 1),
-    "xm2b": (6, 0.5, 2, 1),
-    "xm3b": (3, 0.5, 1, 1),
-    "xm4b": (6, 0.5, 2, 1),
+    "xm4a": (2.5, 1, 1, 1),
+    "xm1b": (1.5, 1, 1, 1),
+    "xm2b": (9, 0.75, 1, 1),
+    "xm3b": (1.5, 1, 1, 1),
+    "xm4b": (9, 0.75, 1, 1),
     # z copy
     "xm5": (11, 1, 1, 2),
     "xm6": (11, 1, 1, 2),
@@ -60,12 +62,12 @@ SIZES = {
     # amplitude and loss pairs
     "xmta": (4, 2, 4, 1),
     "xmtd": (4, 2, 4, 1),
-    "xma1": (6, 1, 2, 2),
-    "xma2": (6, 1, 2, 2),
+    "xma1": (12, 1, 1, 2),
+    "xma2": (12, 1, 1, 2),
     "xmtl": (4, 2, 4, 1),
     "xmld": (4, 2, 4, 1),
-    "xml1": (6, 1, 2, 2),
-    "xml2": (6, 1, 2, 2),
+    "xml1": (12, 1, 1, 2),
+    "xml2": (12, 1, 1, 2),
     # output mirrors
     "xmpd": (2, 2, 1, 1),
     "xmnd": (2, 2, 1, 1),
@@ -350,6 +352,8 @@ class Router:
         self.top = top
         self.left = left
         self.tracks = {}
+        self.channels = {}
+        self.jumped = set()
 
     def channel(self, base, stubs, order):
         nets = []
@@ -367,7 +371,43 @@ class Router:
                 via_stack(self.top, x, y, 3, 4)
                 xs.append(x)
             self.tracks.setdefault(net, []).append((y, min(xs), max(xs)))
+            self.channels.setdefault(net, []).append(base)
         return base + 0.4 + len(nets) * PITCH
+
+    def jumpers(self, nets):
+        """Joins each net whose two tracks lie in neighbouring channels by a met3 jumper through
+        the row between them, at the free place that adds the least track."""
+        bases = sorted({base for net in self.channels for base in self.channels[net]})
+        clear = WIRE / 2 + 0.35
+        for net in nets:
+            tracks = self.tracks.get(net, [])
+            if len(tracks) != 2 or net in self.jumped:
+                continue
+            first, second = sorted(self.channels[net])
+            if bases.index(second) - bases.index(first) != 1:
+                continue
+            (y1, low1, high1), (y2, low2, high2) = sorted(tracks)
+            band = db.DBox(min(low1, low2) - 1.0, y1 - clear, max(high1, high2) + 1.0, y2 + clear)
+            metal = db.Region(self.top.begin_shapes_rec(layer(self.top.layout(), MET3)))
+            blocked = sorted((shape.left - clear, shape.right + clear) for shape in
+                             (polygon.bbox().to_dtype(self.top.layout().dbu) for polygon in
+                              metal.interacting(db.Region(band.to_itype(self.top.layout().dbu))).each()))
+            best = None
+            x = snap(min(low1, low2))
+            while x <= max(high1, high2):
+                if not any(start < x < end for start, end in blocked):
+                    cost = sum(max(0.0, low - x) + max(0.0, x - high) for low, high in ((low1, high1), (low2, high2)))
+                    if best is None or cost < best[0]:
+                        best = (cost, x)
+                x = snap(x + 0.1)
+            if best is None:
+                continue
+            x = best[1]
+            box(self.top, MET3, x - WIRE / 2, y1 - WIRE / 2, x + WIRE / 2, y2 + WIRE / 2)
+            via_stack(self.top, x, y1, 3, 4)
+            via_stack(self.top, x, y2, 3, 4)
+            self.tracks[net] = [(y, min(low, x), max(high, x)) for y, low, high in tracks]
+            self.jumped.add(net)
 
     def trunks(self, nets, joins=None):
         """Draws a met3 trunk for each of nets, in order away from the block, and the tracks.
@@ -385,7 +425,7 @@ class Router:
                 via_stack(self.top, x, y, 3, 4)
             placed[net] = (x, min(ys), max(ys))
         for net, tracks in self.tracks.items():
-            if len(tracks) > 1 and net not in placed:
+            if len(tracks) > 1 and net not in placed and net not in self.jumped:
                 raise RuntimeError(f"net {net} spans channels but has no trunk")
             for y, low, high in tracks:
                 if net in placed:
@@ -505,7 +545,8 @@ def device_kinds(devices, names):
 def trunk_nets(router, ports, first=()):
     nets = list(first)
     nets += [net for net in ports if net not in nets]
-    nets += [net for net, tracks in router.tracks.items() if len(tracks) > 1 and net not in nets]
+    nets += [net for net, tracks in router.tracks.items()
+             if len(tracks) > 1 and net not in nets and net not in router.jumped]
     return nets
 
 
@@ -513,8 +554,19 @@ def draw_cccta(layout, cells, devices, ports):
     top = layout.create_cell("cccta")
     router = Router(top, 0.0)
     draw_rows(top, CCCTA_ROWS, devices, cells, router, ["VDD", "VSS"] + ports, 0.0)
-    placed = router.trunks(trunk_nets(router, ports))
-    return top, placed
+
+    # the conveyor's gate lines hop from the bias row on short jumpers, not over the left edge
+    router.jumpers(["low_n", "high_n", "low_p", "high_p"])
+
+    # A port that stays in one channel is labelled on its own track and gets no trunk, which
+    # keeps X off the long run to the left edge.
+    local = [net for net in ports if len(router.tracks.get(net, [])) == 1]
+    placed = router.trunks(trunk_nets(router, [net for net in ports if net not in local]))
+    labels = {net: (MET3, x, high) for net, (x, low, high) in placed.items() if net in ports}
+    for net in local:
+        y, low, high = router.tracks[net][0]
+        labels[net] = (MET4, snap((low + high) / 2), y)
+    return top, labels
 
 
 def unit_pattern():
@@ -655,7 +707,7 @@ def draw_capbank(layout, cells, devices, ports, unit_path):
         box(top, MET3, trunk[net] - 0.3, y - 0.3, max(xs) + 0.3, y + 0.3)
         joins.setdefault(net, []).append(y)
     placed = router.trunks(nets, joins)
-    return top, placed
+    return top, {net: (MET3, x, high) for net, (x, low, high) in placed.items() if net in ports}
 
 
 def main():
@@ -677,12 +729,12 @@ def main():
         layout.dbu = 0.001
         cells = {device: load_device(layout, device, files[device]) for device in mos}
         if name == "cccta":
-            top, placed = draw_cccta(layout, cells, devices, ports)
+            top, labels = draw_cccta(layout, cells, devices, ports)
         else:
-            top, placed = draw_capbank(layout, cells, devices, ports, files["mim_unit"])
+            top, labels = draw_capbank(layout, cells, devices, ports, files["mim_unit"])
         for net in ports:
-            x, low, high = placed[net]
-            label(top, MET3, net, x, high)
+            spec, x, y = labels[net]
+            label(top, spec, net, x, y)
         frame = top.dbbox()
         box(top, BOUNDARY, frame.left, frame.bottom, frame.right, frame.top)
         options = db.SaveLayoutOptions()
