@@ -58,14 +58,14 @@ xm4b copy_p high_p X X sky130_fd_pr__pfet_01v8_lvt w=9 l=0.75 ad=2.61 as=2.61 pd
 * z copy
 xm5 copy_n copy_n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=22 l=1 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ wide for the x current peaks at ss, 32 ua
 xm6 Z copy_n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=22 l=1 ad=6.38 as=6.38 pd=44.58 ps=44.58
-xm7 copy_p copy_p VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm8 Z copy_p VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm7 copy_p copy_p VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=1 mult=2 m=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two 3 um fingers as drawn, so both views use one width bin
+xm8 Z copy_p VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=1 mult=2 m=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * ota for the low slice, 52/3 of low_gate in its tails
 xmt1a low_tail1 low_gate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 mult=26 m=26 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmt2a low_tail2 low_gate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 mult=26 m=26 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmo1a p Z low_tail1 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ moderate inversion, gm follows the low slice
-xmo2a n VREF low_tail2 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmo1a p Z low_tail1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 mult=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ moderate inversion, gm follows the low slice, two fingers for the common centroid
+xmo2a n VREF low_tail2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 mult=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmk1a low_tail1 Z low_tail2 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ triode, a quarter of the pair for hd3 under 0.2 %
 xmk2a low_tail2 VREF low_tail1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -10,8 +10,8 @@ OUT = os.path.join(ROOT, "build", "gds")
 # device table: finger width, length, fingers, copies
 # The drawn width (finger width times fingers times copies) must equal the schematic's w times
 # mult, so a resize in cells/*.spice is one line here. The kit's models are binned by finger
-# width, so a finger is kept in the bin of the schematic's w unless a matched pair needs the split
-# (xmo1a/xmo2a and xm7/xm8 still fall in a narrower bin).
+# width, so a finger is kept in the bin of the schematic's w (xmo1a/xmo2a and xm7/xm8 are written
+# in the schematic as the fingers drawn here).
 SIZES = {
     # cccta bias
     "xmia": (2, 2, 2, 1),
