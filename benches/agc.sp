@@ -27,7 +27,7 @@ xbias vdd vss itune iref ia iba iagc ibuf1 ibuf2 ivcm idet bias
 xref vdd vss x vref ivcm xdrive xdrive vcm
 xcore vdd vss y x z vref ia ibt ibl vdd cccta
 xbank vdd vss y z range capbank
-xloop vdd vss v1 iba iagc idet range ibt ibl ctrlo ctrli agc
+xloop vdd vss v1 iba iagc idet range ibt ibl ctrlo ctrli y z x vref agc
 xbuf1 vdd vss y v1 ibuf1 buffer
 xbuf2 vdd vss z v2 ibuf2 buffer
 cwv1 v1 vss 30f

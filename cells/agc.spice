@@ -1,4 +1,4 @@
-.subckt agc VDD VSS V1 IBA IAGC IDET RANGE IBT IBL CTRLO CTRLI
+.subckt agc VDD VSS V1 IBA IAGC IDET RANGE IBT IBL CTRLO CTRLI Y Z X VREF
 
 * range select, RANGE high is range H
 xrangep range_n RANGE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -118,14 +118,16 @@ xbotbe bottom_boost bottom_idle bottom_boost_src VSS sky130_fd_pr__nfet_01v8 w=1
 xbotbd bottom_boost bottom_boost VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbotbo bottom_hold bottom_boost VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* amplitude error, half the held difference against tap9 and tap5
+* amplitude error, half the held difference against tap8 and tap4
+* The taps sit 0.1 v either side of 0.3 v, near the middle of V1 at every corner. Against
+* tap9 and tap5 both pairs were steered 80 mv off balance at ss_cold and lost two thirds of their gain.
 * The error amplifier runs at IAGC/32 a pair. Its side loads are twelve times wider than
 * the copies into CTRLO, which sets the integrator gain while every mirror stays large.
 xsensetail sense_top scale_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ IAGC/32
 xsensea side1 top_hold sense_top VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 64 um2 for offset
-xsenseb side2 tap9 sense_top VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsenseb side2 tap8 sense_top VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xsensetailb sense_bottom scale_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ IAGC/32
-xsensec side1 tap5 sense_bottom VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsensec side1 tap4 sense_bottom VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xsensed side2 bottom_hold sense_bottom VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * side loads, the diode on side2 carries the proportional path
@@ -142,7 +144,7 @@ xpumpb pump pump pump_top VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.1
 xpumpc pump_out pump_top VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpumpd CTRLO pump pump_out VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xintcap CTRLO side2 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85 $ 5 pf, bottom plate on the zero diode
-xintcapl CTRLO integ_switch sky130_fd_pr__cap_mim_m3_1 w=86.45 l=86.45 $ 15 pf more in range L
+xintcapl CTRLO integ_switch sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85 $ 5 pf more in range L
 xintsw integ_switch range_n side2 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * low clamp at tap14
@@ -189,6 +191,54 @@ xsteerd steer_diode steer_diode VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 mult=2 m
 xsteert steer_tail steer_diode VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 mult=2 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide for 0.15 v of headroom at 8 ua
 xsteerb IBT tap18 steer_tail VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 mult=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion up to 4 ua a side
 xsteerl IBL CTRLI steer_tail VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 mult=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* power-up hold
+* Y, Z and VREF are tied to X until the timer has run about 6 us on the smaller of IDET/64
+* and IAGC/16, so the hold outlasts the supply ramp and the ITUNE pin's settling. Started from
+* the ramp instead, the core rang at 0.3 v or more before any loop could act.
+xtimsrc timer_source IDET VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ about IDET/64
+xtimtune timer IAGC timer_source VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about IAGC/16, in series so the smaller one sets the current
+xtimcap timer VSS sky130_fd_pr__cap_mim_m3_1 w=19 l=19 $ 0.75 pf
+xtimap timer_n timer VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, little crowbar current on the slow ramp
+xtiman timer_n timer VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtimbp release timer_n VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtimbn release timer_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xholdp hold release VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xholdn hold release VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xholdy Y hold kick VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 kohm at ss against 40 pf in range L
+xholdz Z hold X VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xholdr VREF hold X VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bypasses the 7 us reference filter
+
+* integrator hold, 2.5 us longer in range H and 8 us in range L
+* The detectors need up to 6 us in range L to find the peaks after the states are let go.
+* Released with them, the loop read zero amplitude and drove full IBT.
+xtim2src timer2_source IDET VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ about IDET/64
+xtim2en timer2 hold timer2_source VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ counts from the end of the first hold
+xtim2cap timer2 VSS sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ 0.34 pf, 2.5 us
+xtim2capl timer2 timer2_switch sky130_fd_pr__cap_mim_m3_1 w=19 l=19 $ 0.72 pf more in range L, where the holds are four times larger
+xtim2sw timer2_switch range_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtim2ap timer2_n timer2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtim2an timer2_n timer2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtim2bp release2 timer2_n VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtim2bn release2 timer2_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xhold2p hold2 release2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold2n hold2 release2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xholdc CTRLO hold2 preset VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* integrator preset, VDD/2 like tap18
+* The main divider is too weak to charge the integrator in time, so a stiff one draws
+* 19 ua for the length of the hold.
+xpresetp preset_top release2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.2 kohm, matched by the nfet below
+xpresett preset_top preset VSS sky130_fd_pr__res_high_po_0p35 l=50
+xpresetb preset preset_bottom VSS sky130_fd_pr__res_high_po_0p35 l=50
+xpresetn preset_bottom hold2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* start offset
+* Y is held 0.1 v above X, so the oscillator starts from about its final amplitude and the
+* loop has no growth to catch. 1.5 ua of IDET through 67 kohm, both gated by the hold.
+xkicksrc kick_source IDET VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one IDET unit
+xkicksw kick release kick_source VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkickr kick X VSS sky130_fd_pr__res_high_po_0p35 l=71 $ 67 kohm
 
 * wire loads
 cwctrl CTRLO VSS 10f $ wire load

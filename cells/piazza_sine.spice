@@ -10,7 +10,7 @@ xcore VDD VSS y x z vref ia ibt ibl VDD cccta
 xbank VDD VSS y z RANGE capbank
 
 * amplitude loop
-xloop VDD VSS V1 iba iagc idet RANGE ibt ibl actrl actrl agc
+xloop VDD VSS V1 iba iagc idet RANGE ibt ibl actrl actrl y z x vref agc
 
 * outputs
 xbuf1 VDD VSS y V1 ibuf1 buffer

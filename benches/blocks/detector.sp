@@ -37,7 +37,11 @@ xibt ibt_load ibt_load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.
 vibl ibl_load ibl 0
 xibl ibl_load ibl_load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-xagc vdd 0 v1 iba iagc idet range ibt ibl ctrl ctrl agc
+xagc vdd 0 v1 iba iagc idet range ibt ibl ctrl ctrl y z x vref agc
+vxy x 0 0.79
+vvref vref 0 0.79
+cy y 0 10p
+cz z 0 10p
 
 .control
 save v(xagc.top_hold) v(xagc.bottom_hold) v(xagc.tap9) v(xagc.tap5) v(ctrl) i(vibt) i(vibl)
