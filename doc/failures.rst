@@ -138,3 +138,36 @@ Loop-gain reading of the X buffer
 With the two-slice conveyor as its load, the continuous phase of the X buffer's loop gain slipped
 a whole turn near 2 MHz, where the gain falls smoothly, and the bench printed -283 degrees for a
 margin of 77 degrees. The bench now reads the margin modulo 360.
+
+Start-up set by clipping
+------------------------
+
+From the supply ramp the first-cut macro overshot its final amplitude 6.3 times (V2, range H,
+ITUNE 8 uA, typical corner) and took 66 cycles to come back within 10 %. Y and Z start at 0 V
+and reach their rest point near 0.79 V within about one cycle once the bias appears, which rings
+the core at 0.3 V or more, and with the integrator resting at full IBT the envelope grows by
+about 1 neper a cycle. Even at full IBL the ramp alone left a first cycle 1.55 times the final
+amplitude. Fix: a power-up hold in the amplitude loop ties Y, Z and VREF to X until a timer has
+run on the smaller of IDET/64 and IAGC/16. Y is held 0.1 V above X, so the core starts near its
+final amplitude, and the integrator is held at VDD/2 (the even split) for another 2.5 us in
+range H and 8 us in range L while the detectors find the peaks. Released together with the
+states, the loop read zero amplitude and its proportional path drove full IBT. The overshoot
+is now 1.19 at the typical corner and 1.0 to 1.34 at four of the five corners; ss_cold still
+reads 1.53 (V2) from a slow swing of the envelope after the release.
+
+Detector reference off the middle of V1
+---------------------------------------
+
+The two peak comparisons were made against tap9 and tap5 (0.45 and 0.25 V at 1.8 V), whose
+middle sits 70 to 100 mV above the middle of V1 at the slow corners. Both weak-inversion pairs
+were then steered far off balance and the error amplifier lost about two thirds of its gain at
+ss_cold. The references are now tap8 and tap4, 0.1 V either side of 0.3 V.
+
+Slow amplitude loop at the bottom of range L
+--------------------------------------------
+
+At ITUNE 0.5 uA in range L the amplitude still drifted by 1 to 2 % over the last 20 of 300
+cycles, because the integrator charge a cycle falls with ITUNE to the power 0.45 and the range L
+integrator capacitor was four times that of range H. It is now twice (5 pF more in range L),
+which gives an overshoot of 1.21 and settling in 6 cycles at the typical corner, with a phase
+margin of 83 degrees there.
