@@ -13,6 +13,9 @@ piazza-sine range changes while running
 .csparam tstop={thigh + cycles / fhigh}
 .csparam tstep={1 / (fhigh * 100)}
 
+* recorded from after the supply ramp, so the pin's own rise is not read as a change
+.csparam tsave={2 * tramp}
+
 * supply and references, ramped together from rest
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 vss vss 0 0
@@ -34,7 +37,7 @@ cload2 v2 0 5p
 
 .control
 save v(v1) v(range)
-tran $&tstep $&tstop 0 $&tstep
+tran $&tstep $&tstop $&tsave $&tstep
 wrdata rangeswitch.txt v(v1) v(range)
 .endc
 .end
