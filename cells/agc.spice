@@ -131,20 +131,20 @@ xsensec side1 tap4 sense_bottom VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 
 xsensed side2 bottom_hold sense_bottom VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * side loads, the diode on side2 carries the proportional path
-xside1 side1 side1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=9 mult=12 m=12 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ twelve copies wide
-xside2 side2 side2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=9 mult=12 m=12 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xside1 side1 side1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=4.5 mult=12 m=12 ad=0.22 as=0.22 pd=2.08 ps=2.08 $ twelve copies wide
+xside2 side2 side2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=4.5 mult=12 m=12 ad=0.22 as=0.22 pd=2.08 ps=2.08
 
 * integrator into CTRLO
-xint1 int1_drain side1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=9 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ small, so the side nodes stay fast for the proportional path
-xint2 int2_drain side2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=9 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xint1 int1_drain side1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=4.5 mult=2 m=2 ad=0.22 as=0.22 pd=2.08 ps=2.08 $ a sixth of the side load, which still keeps the side nodes fast
+xint2 int2_drain side2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=4.5 mult=2 m=2 ad=0.22 as=0.22 pd=2.08 ps=2.08
 xint1c CTRLO tap12 int1_drain VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, both copies see the same drain voltage
 xint2c pump tap12 int2_drain VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpumpa pump_top pump_top VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 128 um2, its mismatch is an input offset
+xpumpa pump_top pump_top VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 um2, about 1 mv of amplitude offset
 xpumpb pump pump pump_top VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpumpc pump_out pump_top VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpumpc pump_out pump_top VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpumpd CTRLO pump pump_out VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xintcap CTRLO side2 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85 $ 5 pf, bottom plate on the zero diode
-xintcapl CTRLO integ_switch sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85 $ 5 pf more in range L
+xintcap CTRLO side2 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ 2.5 pf, bottom plate on the zero diode
+xintcapl CTRLO integ_switch sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ 2.5 pf more in range L
 xintsw integ_switch range_n side2 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * low clamp at tap14
@@ -164,7 +164,7 @@ xlowo CTRLO low_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 p
 * high clamp at tap23
 * The pair sinks straight from CTRLO. Its small tail keeps the leak at the
 * operating point, 0.25 v below tap23, near 10 pa, a 0.2 mv amplitude error.
-xhightail high_tail agc_sink VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=8.8 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ IAGC/64, twice the integrator current
+xhightail high_tail agc_sink VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=8.8 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ IAGC/64, half again the integrator current
 xhigha CTRLO CTRLO high_tail VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xhighb VDD tap23 high_tail VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -172,7 +172,7 @@ xhighb VDD tap23 high_tail VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.
 * The integrator alone takes about 100 cycles to cross from the low clamp to the balance
 * point. While side1 carries less than a quarter of its share, a current four times the integrator's
 * lifts CTRLO, fading out at tap16 so that it never pushes past the balance point.
-xsatup sat_up side1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=9 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ 1/12 of side1
+xsatup sat_up side1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=4.5 ad=0.22 as=0.22 pd=2.08 ps=2.08 $ 1/12 of side1
 xsatupt sat_up scale_p sat_up_mid VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ a quarter of that, two in series
 xsatupts sat_up_mid scale_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbstups boost_up_src agc_sink VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=4.4 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ IAGC/32
@@ -209,13 +209,16 @@ xholdy Y hold kick VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=
 xholdz Z hold X VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xholdr VREF hold X VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bypasses the 7 us reference filter
 
-* integrator hold, 2.5 us longer in range H and 8 us in range L
-* The detectors need up to 6 us in range L to find the peaks after the states are let go.
-* Released with them, the loop read zero amplitude and drove full IBT.
-xtim2src timer2_source IDET VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ about IDET/64
+* integrator hold, about 17 us at ITUNE 8 uA
+* The side nodes settle slowly while the held integrator capacitor loads side2, about
+* 6 us at ITUNE 8 uA, and a release before they settle kicks CTRLO by 10 to 15 mv. The
+* hold runs on the smaller of IDET/64 and IAGC/32, so it scales with that time constant
+* and never falls below the detectors' 4 us at the top of the tuning range.
+xtim2src timer2_mid IDET VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ about IDET/64
+xtim2tune timer2_source IAGC timer2_mid VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ about IAGC/32, in series
 xtim2en timer2 hold timer2_source VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ counts from the end of the first hold
-xtim2cap timer2 VSS sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ 0.34 pf, 2.5 us
-xtim2capl timer2 timer2_switch sky130_fd_pr__cap_mim_m3_1 w=19 l=19 $ 0.72 pf more in range L, where the holds are four times larger
+xtim2cap timer2 VSS sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2 $ 0.6 pf
+xtim2capl timer2 timer2_switch sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2 $ 0.6 pf more in range L, where the integrator capacitor is twice as large
 xtim2sw timer2_switch range_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtim2ap timer2_n timer2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtim2an timer2_n timer2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -223,22 +226,24 @@ xtim2bp release2 timer2_n VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=
 xtim2bn release2 timer2_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xhold2p hold2 release2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhold2n hold2 release2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xholdc CTRLO hold2 preset VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The switch on CTRLO opens on the slow edge of timer2_n, before the preset divider is cut.
+* Opened together with the divider, it let CTRLO follow the preset node down by 2 mv.
+xholdc CTRLO timer2_n preset VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * integrator preset, VDD/2 like tap18
 * The main divider is too weak to charge the integrator in time, so a stiff one draws
 * 19 ua for the length of the hold.
-xpresetp preset_top release2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.2 kohm, matched by the nfet below
+xpresetp preset_top release2 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide enough to match the nfet below, so the preset sits at VDD/2 within a millivolt
 xpresett preset_top preset VSS sky130_fd_pr__res_high_po_0p35 l=50
 xpresetb preset preset_bottom VSS sky130_fd_pr__res_high_po_0p35 l=50
 xpresetn preset_bottom hold2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * start offset
-* Y is held 0.1 v above X, so the oscillator starts from about its final amplitude and the
-* loop has no growth to catch. 1.5 ua of IDET through 67 kohm, both gated by the hold.
+* Y is held 0.09 v above X, so the oscillator starts from about its final amplitude and the
+* loop has no growth to catch. 1.5 ua of IDET through 60 kohm, both gated by the hold.
 xkicksrc kick_source IDET VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one IDET unit
 xkicksw kick release kick_source VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkickr kick X VSS sky130_fd_pr__res_high_po_0p35 l=71 $ 67 kohm
+xkickr kick X VSS sky130_fd_pr__res_high_po_0p35 l=64 $ 60 kohm
 
 * wire loads
 cwctrl CTRLO VSS 10f $ wire load
