@@ -131,21 +131,26 @@ xsensec side1 tap4 sense_bottom VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 
 xsensed side2 bottom_hold sense_bottom VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * side loads, the diode on side2 carries the proportional path
+* Both sides carry 3 IAGC/64 more than the pairs give them, which lowers the proportional
+* gain 2.5 times. Without it the loop crossed over near f0/10 at ITUNE 32 uA with 30 degrees of margin.
 xside1 side1 side1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=4.5 mult=12 m=12 ad=0.22 as=0.22 pd=2.08 ps=2.08 $ twelve copies wide
 xside2 side2 side2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=4.5 mult=12 m=12 ad=0.22 as=0.22 pd=2.08 ps=2.08
+xsidebias1 side1 scale_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 3 IAGC/64
+xsidebias2 side2 scale_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * integrator into CTRLO
-xint1 int1_drain side1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=4.5 mult=2 m=2 ad=0.22 as=0.22 pd=2.08 ps=2.08 $ a sixth of the side load, which still keeps the side nodes fast
-xint2 int2_drain side2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=4.5 mult=2 m=2 ad=0.22 as=0.22 pd=2.08 ps=2.08
+xint1 int1_drain side1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=4.5 ad=0.22 as=0.22 pd=2.08 ps=2.08 $ a twelfth of the side load
+xint2 int2_drain side2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=4.5 ad=0.22 as=0.22 pd=2.08 ps=2.08
 xint1c CTRLO tap12 int1_drain VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, both copies see the same drain voltage
 xint2c pump tap12 int2_drain VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpumpa pump_top pump_top VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 um2, about 1 mv of amplitude offset
 xpumpb pump pump pump_top VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpumpc pump_out pump_top VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpumpd CTRLO pump pump_out VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xintcap CTRLO side2 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ 2.5 pf, bottom plate on the zero diode
-xintcapl CTRLO integ_switch sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ 2.5 pf more in range L
+xintcap CTRLO side2 sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6 $ 6 pf, bottom plate on the zero diode
+xintcapl CTRLO integ_switch sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6 $ 6 pf more in range L
 xintsw integ_switch range_n side2 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 
 * low clamp at tap14
 * Only the part of the clamp pair current above the threshold sink reaches the
@@ -210,11 +215,11 @@ xholdz Z hold X VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.5
 xholdr VREF hold X VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bypasses the 7 us reference filter
 
 * integrator hold, about 17 us at ITUNE 8 uA
-* The side nodes settle slowly while the held integrator capacitor loads side2, about
-* 6 us at ITUNE 8 uA, and a release before they settle kicks CTRLO by 10 to 15 mv. The
-* hold runs on the smaller of IDET/64 and IAGC/32, so it scales with that time constant
-* and never falls below the detectors' 4 us at the top of the tuning range.
-xtim2src timer2_mid IDET VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ about IDET/64
+* The side nodes settle slowly while the held integrator capacitor loads side2, and a
+* release before they settle kicks CTRLO by 10 to 15 mv. The hold runs on the smaller of
+* IDET/16 and IAGC/32, so it scales with that time constant. It stays short at ITUNE 32 uA,
+* where the preset lies 6 mv off the balance and the envelope grows while it is held.
+xtim2src timer2_mid IDET VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ about IDET/16
 xtim2tune timer2_source IAGC timer2_mid VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ about IAGC/32, in series
 xtim2en timer2 hold timer2_source VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ counts from the end of the first hold
 xtim2cap timer2 VSS sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2 $ 0.6 pf
