@@ -148,12 +148,10 @@ and reach their rest point near 0.79 V within about one cycle once the bias appe
 the core at 0.3 V or more, and with the integrator resting at full IBT the envelope grows by
 about 1 neper a cycle. Even at full IBL the ramp alone left a first cycle 1.55 times the final
 amplitude. Fix: a power-up hold in the amplitude loop ties Y, Z and VREF to X until a timer has
-run on the smaller of IDET/64 and IAGC/16. Y is held 0.1 V above X, so the core starts near its
-final amplitude, and the integrator is held at VDD/2 (the even split) for another 2.5 us in
-range H and 8 us in range L while the detectors find the peaks. Released together with the
-states, the loop read zero amplitude and its proportional path drove full IBT. The overshoot
-is now 1.19 at the typical corner and 1.0 to 1.34 at four of the five corners; ss_cold still
-reads 1.53 (V2) from a slow swing of the envelope after the release.
+run on the smaller of IDET/64 and IAGC/16. Y is held 0.09 V above X, so the core starts near its
+final amplitude, and the integrator is then held at VDD/2 (the even split) while the detectors
+find the peaks and the side nodes of the error amplifier settle. Released together with the
+states, the loop read zero amplitude and its proportional path drove full IBT.
 
 Detector reference off the middle of V1
 ---------------------------------------
@@ -168,6 +166,60 @@ Slow amplitude loop at the bottom of range L
 
 At ITUNE 0.5 uA in range L the amplitude still drifted by 1 to 2 % over the last 20 of 300
 cycles, because the integrator charge a cycle falls with ITUNE to the power 0.45 and the range L
-integrator capacitor was four times that of range H. It is now twice (5 pF more in range L),
-which gives an overshoot of 1.21 and settling in 6 cycles at the typical corner, with a phase
-margin of 83 degrees there.
+integrator capacitor was four times that of range H. It is now twice that of range H.
+
+Integrator pump that never settled
+----------------------------------
+
+At ss_cold (ITUNE 8 uA, range H) the envelope swung from 78 to 132 mV and back over about 70
+cycles after the start while CTRLO moved by 3 mV. Device currents showed the integrator's
+source half, a pMOS mirror of 128 um² gates carrying 1 to 3 nA, passing 20 to 80 pA for the
+first 100 us, because its time constant was near 45 us and it started far from its operating
+point. Only the sink half acted, so CTRLO drifted 13 mV the wrong way while V1 stood 30 % above
+its final amplitude. Fix: a 16 um² mirror. The overshoot at ss_cold fell from 1.53 to 1.05.
+
+Integrator preset below the even split
+--------------------------------------
+
+The preset divider that holds CTRLO at VDD/2 during the integrator hold was switched by a pfet
+of twice the on-resistance of its nfet, so the preset sat 4.5 mV low, on the IBT side, and the
+envelope grew by about 8 % a cycle while the integrator was held. The pfet is now 10/0.15.
+The CTRLO switch also opened one inverter delay after the divider's pfet, so CTRLO followed
+the divider down by 2 mV at the release and the start overshot 1.2 at ss_cold. That switch now
+opens on the slow edge of timer2_n, before the divider is cut.
+
+Release kick from the side nodes
+--------------------------------
+
+While CTRLO is held, the integrator capacitor loads side2, so side2 settles with a time
+constant of about 6 us at ITUNE 8 uA after the detectors find the peaks. A release 2.5 us after
+the states kicked CTRLO by 10 to 20 mV toward IBL and the envelope fell to 30 % of its final
+value before the loop caught it. The integrator hold now runs on the smaller of IDET/16 and
+IAGC/32 (about 17 us at 8 uA), so it scales with that time constant. A replica of side2 for
+the held bottom plate missed the real level by 8 to 30 mV, because the units of different width
+fall into different model bins, and tying side1 to side2 during the hold settled no faster.
+Both were dropped.
+
+Proportional gain of the amplitude loop
+---------------------------------------
+
+With the pump working the loop crossed over near f0/12 at ITUNE 8 uA and f0/10 at 32 uA, where
+the peak detectors' delay left 57 and about 30 degrees of margin. A capacitor from CTRLO to VSS
+lowered the proportional gain but loaded side2 and put a pole at the crossover (46 and 29
+degrees). Both side loads now carry 3 IAGC/64 more than the error pairs give them, which lowers
+the proportional gain 2.5 times without a new pole, and the integrator capacitor is 6 pF so
+the integral zero moves down with it. The margin is 62 to 83 degrees over the corners at
+8 uA and 48 to 53 degrees at 32 uA at tt and ss.
+
+Amplitude loop across the tuning range
+--------------------------------------
+
+The loop's crossover follows ITUNE over f0, which follows ITUNE to the power 0.55, so the
+crossover moves from about f0/10 at 32 uA to f0/90 at 0.5 uA, and the integral zero moves
+with ITUNE. No single proportional gain gave 45 degrees at both ends. At 32 uA the balance of
+CTRLO also sits 6 to 8 mV above the VDD/2 preset, from the excess phase of the core near
+2 MHz, so the envelope grows about 15 % a cycle during the integrator hold at ff. At 0.5 uA
+the integrator currents are 0.3 to 0.6 nA, and at ff, 85 C the pump mirror passed 1.85 times
+its input, so V1 settles at 38 mV there. Status: open, on the pending list. A larger range L
+integrator capacitor (24 pF) made the range L loop slower still (162 cycles to settle) and was
+dropped.
