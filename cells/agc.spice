@@ -143,7 +143,7 @@ xint1 int1_drain side1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=4.5 ad=0.22 
 xint2 int2_drain side2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=4.5 ad=0.22 as=0.22 pd=2.08 ps=2.08
 xint1c CTRLO tap12 int1_drain VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, both copies see the same drain voltage
 xint2c pump tap12 int2_drain VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpumpa pump_top pump_top VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 um2, about 1 mv of amplitude offset
+xpumpa pump_top pump_top VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 um2, so the mirror settles within the holds at nanoamps
 xpumpb pump pump pump_top VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpumpc pump_out pump_top VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpumpd CTRLO pump pump_out VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -169,7 +169,7 @@ xlowo CTRLO low_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 p
 * high clamp at tap23
 * The pair sinks straight from CTRLO. Its small tail keeps the leak at the
 * operating point, 0.25 v below tap23, near 10 pa, a 0.2 mv amplitude error.
-xhightail high_tail agc_sink VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=8.8 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ IAGC/64, half again the integrator current
+xhightail high_tail agc_sink VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=8.8 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ IAGC/64, three times the integrator current
 xhigha CTRLO CTRLO high_tail VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xhighb VDD tap23 high_tail VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
