@@ -223,3 +223,94 @@ the integrator currents are 0.3 to 0.6 nA, and at ff, 85 C the pump mirror passe
 its input, so V1 settles at 38 mV there. Status: open, on the pending list. A larger range L
 integrator capacitor (24 pF) made the range L loop slower still (162 cycles to settle) and was
 dropped.
+
+Deep n-well tap of the conveyor pockets
+---------------------------------------
+
+The first drawn core shorted VDD to Y and X (``signoff extract`` on the core). The n tap that
+ties each deep n-well ring to VDD ran along the top of the ring, and its met3 stub landed 0.2 um
+from the source stub of the first nfet in the pocket, so the two stubs merged. The tap now runs
+down the left side of the ring, clear of every device column.
+
+Off-grid vertices in the drawn core
+-----------------------------------
+
+Stub columns placed at fractions of a device's width gave vertices off the 5 nm grid, and KLayout
+reported them together with vias of the wrong size where two overlapping copies merged. Every
+coordinate of the layout script is now snapped to the grid.
+
+MIM spacing in the capacitor array
+----------------------------------
+
+With 0.4 um between each bottom plate and the met3 lines in the column gaps, Magic counted 1,324
+violations of the 1.34 um spacing between a MIM and unrelated met3 (capm.11), a rule that the
+KLayout deck holds at 0.5 um only. The plate lines moved to met2 under 0.6 um met3 tabs, and the
+gaps became 1.8 um, which also keeps the array at 0.068 mm2.
+
+Plate collectors crossing a trunk
+---------------------------------
+
+LVS of the bank found plate_y and plate_z shorted. The plate_z collector below the array ran on
+met3 to its trunk across the met3 trunk of plate_y, which reached up to its own collector. The
+trunks are now ordered so that the lower collector only crosses trunks that end below it.
+
+Coupling between Y and Z in the bank
+------------------------------------
+
+The first array interleaved C1 and C2 units and ran a Y line beside a Z line in every gap. The
+extraction showed 296 fF from Y to Z, which at 800 kHz and Rx near 20 kohm advances V2 by about
+0.8 degrees. The quad bench read a phase error of 2.08 degrees at the typical corner on the
+extracted core against 1.58 on the schematic. C1 now takes the two outer columns on each side and
+C2 the middle four, each gap carries one net, and the Z collector sits below the array while the
+Y collector sits above it. The coupling is 11 fF, every group keeps its centroid at the array
+centre, and the quad bench reads 1.08 degrees at the typical corner on the extracted core.
+
+Range pin of the bank testbench
+-------------------------------
+
+The first bank testbench took range H with RANGE low and read 39.3 pF for C_H. RANGE high selects
+range H, where the switches are off. The testbench now drives RANGE high for c_h_pf.
+
+Gate contacts of the range switches
+-----------------------------------
+
+Magic's generator puts the gate contacts of a multi-finger device with l = 0.15 um alternately
+above and below the channel, because two contacts do not fit side by side. The layout script
+expects every gate contact below the channel and refused the four-finger switches. Each switch
+is now drawn as four single-finger copies of w = 10 um, which LVS merges back into one device.
+
+Trim search across the conveyor knee
+------------------------------------
+
+The first trim search took two steps of the typical tuning law (f proportional to ITUNE to the
+power 0.55). Near 800 kHz the conveyor hands its bias from the low slice to the high one, and the
+local exponent there is about 0.9 at ss, 1.71 V, 0 C, so the second step landed at 986 kHz at
+that corner and 686 kHz at ff, 1.89 V, 0 C. The phase and ratio rows were judged at those
+frequencies. The search is now a secant on log f against log ITUNE, bracketed within 0.5 to
+32 uA, with at most six runs. Coarse steps run 150 cycles, and the figure comes from a run of
+400 cycles of the measured frequency, which must land within 1 % of the target with V1 between
+80 and 120 mV and steady within 2 % over its last 20 cycles. Otherwise the bench refuses. Short
+runs read up to 2 % high at 200 kHz because the amplitude has not settled, so once a full-length
+run exists it anchors the next step and the short runs only lend their slope.
+
+Crossing phase at the top of range H
+------------------------------------
+
+At ss, 1.71 V, 0 C and 800 kHz the crossing phase was 2.54 deg from quadrature while the
+fundamentals were 0.59 deg from it. The high conveyor slice (nfet 3/0.5, pfet 12/0.5 at 1.1 uA)
+sat in weak inversion with its n half steeper than its p half, so a DC sweep of Y with Z held
+gave 12.9 % HD2 and 8.0 % HD3 in the X current at 98 mV. Through the two integrators that
+reached V1 as 2.4 % HD2 and 1.2 % HD3, and Z as 4.9 % and 3.3 %. Widening the pfet alone only
+brought the HD2 to 11.7 %. The slice is now nfet 1.5/1 and pfet 9/0.75 in moderate inversion,
+with its W/L ratio set for the least HD2, and its bias raised from a third to half of the
+overflow so that the large-signal Rx stays at 18 kohm. The X current has 0.1 % HD2 and 2.7 %
+HD3 there, V1 has 0.56 % and 0.52 %, and the phase error is 0.26 deg.
+
+Low slice HD2 at the fast corners
+---------------------------------
+
+At 200 kHz at ff, 1.89 V, 0 C (ITUNE 0.57 uA) the THD of V1 was 1.25 %, mostly HD2, because
+the low slice's n half is relatively stronger at the fast corner (4.6 % HD2 in the X current).
+The same slice carries 800 kHz at ff, 1.89 V, 85 C, where the THD was 1.33 %. The low slice pfet
+is now 2.5/1 instead of 2/1, which brings the X current HD2 to 3.0 % at the worst corner and
+keeps it under 1 % at the others. The THD at 200 kHz at ff, 1.89 V, 0 C is now 0.89 %.
