@@ -6,9 +6,9 @@ piazza-sine amplitude loop gain on the running oscillator
 
 * expected frequency from the typical tuning law, for tones, run length and step only
 .param fexp={690e3 * (itune / 8e-6) ** 0.55 * (range_h > 0.5 ? 1 : 0.25)}
-.param tsettle={150 / fexp}
+.param tsettle={250 / fexp}
 .param fbase={fexp / 80}
-.csparam tstop={330 / fexp}
+.csparam tstop={600 / fexp}
 .csparam tstep={1 / (fexp * 100)}
 
 vdd vdd 0 {vdd}
@@ -38,13 +38,16 @@ cload2 v2 0 5p
 
 * Series voltage injection into ctrli, which is a gate only, so the voltage loop gain is the
 * whole loop gain. Four tones from f0/80 to f0/10 start once the loop has settled, and the
-* post fits each of them over the last 160 cycles.
+* post fits each of them over the last 300 cycles, almost four periods of the lowest tone.
 vinj1 ctrli inj1 dc 0 sin(0 {inject} {fbase} {tsettle})
 vinj2 inj1 inj2 dc 0 sin(0 {inject} {2 * fbase} {tsettle})
 vinj3 inj2 inj3 dc 0 sin(0 {inject} {4 * fbase} {tsettle})
 vinj4 inj3 ctrlo dc 0 sin(0 {inject} {8 * fbase} {tsettle})
 
 .ic v(y)={0.79 + 0.08}
+* The operating point leaves CTRLO on the low clamp, and from there the integrator slews for
+* 150 to 300 cycles, into the tones. Start it from the power-up preset instead.
+.ic v(ctrlo)={vdd / 2}
 
 .control
 save v(ctrli) v(ctrlo) v(v1)

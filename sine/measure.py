@@ -14,6 +14,7 @@ LEVEL_SHARE = 1 / 3
 PERIOD_SPREAD = 0.2
 THD_RAW_POINTS = 50
 THD_POINTS = 128
+SLEW_TONES = 10
 
 
 class MeasureError(Exception):
@@ -429,6 +430,12 @@ def loop_gain(t, driven, returned, count=4):
     fits = np.linalg.lstsq(basis, np.column_stack([driven, returned]), rcond=None)[0]
     first = fits[2::2, 0] - 1j * fits[3::2, 0]
     second = fits[2::2, 1] - 1j * fits[3::2, 1]
+
+    # a loop that still slews is off its operating point, so its tones say nothing of the margin
+    injected = np.hypot(fits[2::2, 0] - fits[2::2, 1], fits[3::2, 0] - fits[3::2, 1]).max()
+    if abs(fits[1, 1]) > SLEW_TONES * injected:
+        raise MeasureError(f"the loop has not settled: the return drifts {1e3 * fits[1, 1]:.1f} mV "
+                           f"over the record, against tones of {1e3 * injected:.2f} mV")
     if np.any(np.abs(first) == 0):
         raise MeasureError("no signal at the driven side")
     return rates, -second / first

@@ -595,3 +595,11 @@ def test_agc_command_on_truncated_record(tmp_path):
     code, figures, _ = run("agc", path)
     assert code != 0
     assert "pm_deg" not in figures
+
+
+def test_loop_gain_refuses_a_slewing_loop():
+    # the return ramps 50 mV over the record, as an integrator still climbing to its balance
+    t, driven, returned = injected(known_loop(LOOP_TONES))
+    ramp = 0.05 * t / t[-1]
+    with pytest.raises(MeasureError, match="not settled"):
+        measure.loop_gain(t, driven + ramp, returned + ramp, 4)
