@@ -3,30 +3,30 @@ piazza-sine frequency at one tuning current and range
 .option num_threads=1
 
 .param vdd=1.8 itune=8e-6 range_h=1 f_target=0 iref=10e-6
-.param cycles=400 points=100
+.param cycles=400 points=100 tramp=5e-6
 
 * expected frequency from the typical tuning law, for run length and step only
 .param fexp={690e3 * (itune / 8e-6) ** 0.55 * (range_h > 0.5 ? 1 : 0.25)}
-.csparam tstop={cycles / fexp}
+.csparam tstop={tramp + cycles / fexp}
 .csparam tstep={1 / (fexp * points)}
 
-vdd vdd 0 {vdd}
+* supply and references, ramped from rest
+* The ramp lets the amplitude loop start from its own preset. From an operating point the
+* integrator sat on its low clamp and slewed for hundreds of cycles, longest at 0.5 ua.
+vdd vdd 0 pwl(0 0 {tramp} {vdd})
 vss vss 0 0
-iitune 0 itune {itune}
+iitune 0 itune pwl(0 0 {tramp} {itune})
 ritune itune 0 1g
 citune itune 0 1p
-iiref 0 iref {iref}
+iiref 0 iref pwl(0 0 {tramp} {iref})
 riref iref 0 1g
 ciref iref 0 1p
-vrange rangesource 0 {range_h * vdd}
+vrange rangesource 0 pwl(0 0 {tramp} {range_h * vdd})
 rrange rangesource range 1k
 
 xdut vdd vss itune iref range v1 v2 piazza_sine
 cload1 v1 0 5p
 cload2 v2 0 5p
-
-* kick y off its rest point instead of waiting for start-up from noise
-.ic v(xdut.y)={0.79 + 0.08}
 
 .control
 save v(v1) v(v2)
