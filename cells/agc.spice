@@ -143,10 +143,12 @@ xint1 int1_drain side1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=4.5 ad=0.22 
 xint2 int2_drain side2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=4.5 ad=0.22 as=0.22 pd=2.08 ps=2.08
 xint1c CTRLO tap12 int1_drain VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, both copies see the same drain voltage
 xint2c pump tap12 int2_drain VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpumpa pump_top pump_top VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 um2, so the mirror settles within the holds at nanoamps
-xpumpb pump pump pump_top VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpumpc pump_out pump_top VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpumpd CTRLO pump pump_out VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The pump is regular pfet. At ITUNE 0.5 ua, ff, 85 c an lvt diode carried its 0.4 na at a
+* Vsg near zero, where the copy depends on Vds, and the pump gave 1.7 times its input.
+xpumpa pump_top pump_top VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 um2, so the mirror settles within the holds at nanoamps
+xpumpb pump pump pump_top VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpumpc pump_out pump_top VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpumpd CTRLO pump pump_out VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xintcap CTRLO side2 sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6 $ 6 pf, bottom plate on the zero diode
 xintcapl CTRLO integ_switch sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6 $ 6 pf more in range L
 xintsw integ_switch range_n side2 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
