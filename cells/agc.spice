@@ -103,6 +103,11 @@ xtopmon top_idle top_drive VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as
 xtopdn top_idle droop_n top_idle_mid VSS sky130_fd_pr__nfet_01v8 w=0.55 l=4.6 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ half the droop, two in series
 xtopdns top_idle_mid droop_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=4.6 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xtopidc top_idle VSS sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ 15 ff
+* The monitor capacitor grows four times in range L with the period. At 15 ff, ITUNE 32 ua and
+* range L, top_idle and bottom_idle timed out between two peaks, the boosts ran every cycle and
+* the bottom hold sat 50 mv above the trough, so V1 settled at 124 to 131 mv at ff.
+xtopidcl top_idle top_idle_switch sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6 $ 45 ff more in range L
+xtopidsw top_idle_switch range_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtopbs top_boost_src scale_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.66 l=8 ad=0.77 as=0.77 pd=5.9 ps=5.9 $ IAGC/48
 xtopbe top_boost top_idle top_boost_src VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtopbd top_boost top_boost VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -113,6 +118,8 @@ xbotmon bottom_idle bottom_out VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=1.3 ad=0
 xbotup bottom_idle scale_p bottom_idle_mid VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=7 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ half the droop, two in series
 xbotups bottom_idle_mid scale_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=7 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbotidc bottom_idle VDD sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ 15 ff, to VDD so the monitor starts idle at power-up
+xbotidcl bottom_idle bottom_idle_switch sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6 $ 45 ff more in range L
+xbotidsw bottom_idle_switch RANGE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbotbs bottom_boost_src agc_sink VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=6.6 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ IAGC/48
 xbotbe bottom_boost bottom_idle bottom_boost_src VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbotbd bottom_boost bottom_boost VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -143,12 +150,11 @@ xint1 int1_drain side1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=4.5 ad=0.22 
 xint2 int2_drain side2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=4.5 ad=0.22 as=0.22 pd=2.08 ps=2.08
 xint1c CTRLO tap12 int1_drain VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, both copies see the same drain voltage
 xint2c pump tap12 int2_drain VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* The pump is regular pfet. At ITUNE 0.5 ua, ff, 85 c an lvt diode carried its 0.4 na at a
-* Vsg near zero, where the copy depends on Vds, and the pump gave 1.7 times its input.
-xpumpa pump_top pump_top VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 um2, so the mirror settles within the holds at nanoamps
-xpumpb pump pump pump_top VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpumpc pump_out pump_top VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpumpd CTRLO pump pump_out VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The pump is a plain mirror of regular pfets. An lvt diode at ITUNE 0.5 ua, ff, 85 c carried its
+* 0.4 na at a Vsg near zero and the pump gave 1.7 times its input, and a regular stacked
+* cascode left the integrator copies no headroom at ss, 0 c.
+xpumpa pump pump VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 um2, so the mirror settles within the holds at nanoamps
+xpumpc CTRLO pump VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ l=4 keeps the Vds error small
 xintcap CTRLO side2 sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6 $ 6 pf, bottom plate on the zero diode
 xintcapl CTRLO integ_switch sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6 $ 6 pf more in range L
 xintsw integ_switch range_n side2 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
