@@ -127,10 +127,35 @@ loop gain and read low, so V1 grew to about 270 mV. IDET is now 3/5 of IREF (6 u
 Amplitude at the ends of the tuning range
 -----------------------------------------
 
-The tune bench refuses a frequency unless V1 holds 80 to 120 mV steadily. At ITUNE 0.5 uA the
-amplitude loop at ss still drifts by about 2.5 % over the last 20 of 400 cycles, at ff, 85 C it
-settles near 68 mV because leakage adds to the small droop current, and at 32 uA in range L at ff
-it settles at 124 to 131 mV. Status: open, on the pending list.
+The tune bench refuses a frequency unless V1 holds 80 to 120 mV steadily. It first started from
+an operating point, where the integrator rests on its low clamp because V1 does not swing, and
+the integrator then slewed for hundreds of cycles, longest at ITUNE 0.5 uA. The bench read 162
+and 204 mV, still falling, in range H at tt and ss_cold. It now ramps the supply and the
+references from rest like the osc bench, so the loop starts from its own preset, and reads
+96.2 mV and 0.04 % drift there at tt.
+
+At ITUNE 0.5 uA in range L at ff, 85 C, V1 settled at 39 mV. The side nodes stood 22 mV apart
+because the integrator pump, a cascoded lvt mirror, gave 1.7 times its input of 0.36 nA. An lvt
+diode carries that current at a Vsg near zero, where the copy depends on its Vds. A regular
+pfet cascode in its place left no headroom for the integrator copies at ss, 0 C, so CTRLO fell
+onto the low clamp. The pump is now a plain mirror of regular 4/4 pfets, and V1 holds 101.3 mV
+there.
+
+At ITUNE 32 uA in range L at ff, V1 settled at 124 to 131 mV. The idle monitors' 15 fF
+capacitors timed out between two peaks at that period, so the faster droop ran every cycle
+and the bottom hold sat 52 mV above the trough. The monitor capacitors now grow four times in
+range L with the period, and V1 holds 118.1 mV at ff, 85 C.
+
+Loop-gain reading from a slewing integrator
+-------------------------------------------
+
+The agc bench read -149.7 degrees for one mismatch sample at ss_cold (ITUNE 8 uA, range H) and
+47 to 79 degrees for the others, with gains that did not fall with frequency. The bench started
+from an operating point with CTRLO on the low clamp, and the integrator was still slewing 0.3 mV
+a microsecond when the tones were read, 64 mV over the record. The bench now starts CTRLO from
+the VDD/2 preset, waits 250 cycles before the tones and fits the last 300 of 600 cycles. The
+extractor refuses a record whose return drifts by more than ten times the injected tone. The
+same samples read 71.2 to 80.2 degrees.
 
 Loop-gain reading of the X buffer
 ---------------------------------
@@ -219,8 +244,8 @@ crossover moves from about f0/10 at 32 uA to f0/90 at 0.5 uA, and the integral z
 with ITUNE. No single proportional gain gave 45 degrees at both ends. At 32 uA the balance of
 CTRLO also sits 6 to 8 mV above the VDD/2 preset, from the excess phase of the core near
 2 MHz, so the envelope grows about 15 % a cycle during the integrator hold at ff. At 0.5 uA
-the integrator currents are 0.3 to 0.6 nA, and at ff, 85 C the pump mirror passed 1.85 times
-its input, so V1 settles at 38 mV there. Status: open, on the pending list. A larger range L
+the integrator currents are 0.3 to 0.6 nA (see the amplitude at the ends of the tuning range for
+the pump). Status: open for the margin at both ends, on the pending list. A larger range L
 integrator capacitor (24 pF) made the range L loop slower still (162 cycles to settle) and was
 dropped.
 
