@@ -146,6 +146,20 @@ capacitors timed out between two peaks at that period, so the faster droop ran e
 and the bottom hold sat 52 mV above the trough. The monitor capacitors now grow four times in
 range L with the period, and V1 holds 118.1 mV at ff, 85 C.
 
+Recovery after a change to range L
+----------------------------------
+
+After a change from range H to range L at ITUNE 8 uA, V1 rang at 340 to 370 mV and took 111 to
+123 cycles to return within 10 % (tt, ff_cold), and longer at ss_hot. Three changes were run
+at tt. Segments of 200 cycles instead of 120 in the rangeswitch bench only made the reading
+steady (111 cycles, 7 % drift before, 113.5 cycles after). An edge detector on RANGE that
+restarted the power-up hold gave 113.5 cycles, and probing showed why: CTRLO fell by 0.23 V onto
+the low clamp at the change. The range L integrator capacitor's switched plate had floated in
+range H at its power-up level, 0.5 V above side2, and shared that charge with CTRLO when the
+switch closed. The switch is now also closed during the power-up holds, so the plate holds the
+working capacitor's charge in range H, and the recovery takes 34.7 cycles at tt. The edge
+detector was dropped.
+
 Loop-gain reading from a slewing integrator
 -------------------------------------------
 
