@@ -157,14 +157,16 @@ xpumpa pump pump VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58
 xpumpc CTRLO pump VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ l=4 keeps the Vds error small
 xintcap CTRLO side2 sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6 $ 6 pf, bottom plate on the zero diode
 xintcapl CTRLO integ_switch sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6 $ 6 pf more in range L
-xintsw integ_switch integ_gate side2 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* The range L capacitor also joins side2 during the power-up holds, so in range H its floating
-* plate keeps the charge of the working capacitor. Left at its power-up level, the plate sat
-* 0.5 v above side2, and a change to range L stepped CTRLO down by 0.23 v onto the low clamp.
+xintsw integ_switch integ_gate side2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, little charge into side2 when it opens
+* The range L capacitor also joins side2 during the power-up hold, so in range H its floating
+* plate keeps nearly the charge of the working capacitor. Left at its power-up level, the plate
+* sat 0.5 v above side2, and a change to range L stepped CTRLO down by 0.23 v onto the low clamp.
+* It is left out of the integrator hold, where its load on side2 raised the overshoot at
+* ITUNE 32 ua at ff from 1.25 to 1.54.
 xintnorp1 integ_nor_mid range_n VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xintnorp2 integ_gate_n hold2 integ_nor_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xintnorp2 integ_gate_n hold integ_nor_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xintnorn1 integ_gate_n range_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xintnorn2 integ_gate_n hold2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xintnorn2 integ_gate_n hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xintgp integ_gate integ_gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xintgn integ_gate integ_gate_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 

@@ -157,8 +157,14 @@ restarted the power-up hold gave 113.5 cycles, and probing showed why: CTRLO fel
 the low clamp at the change. The range L integrator capacitor's switched plate had floated in
 range H at its power-up level, 0.5 V above side2, and shared that charge with CTRLO when the
 switch closed. The switch is now also closed during the power-up holds, so the plate holds the
-working capacitor's charge in range H, and the recovery takes 34.7 cycles at tt. The edge
-detector was dropped.
+working capacitor's charge in range H, and the recovery takes 30.9 to 43.3 cycles over the
+five corners. The edge detector was dropped.
+
+Joining that capacitor to side2 for the whole power-up sequence loaded side2 during the
+integrator hold and raised the start overshoot at ITUNE 32 uA in range H from 1.25 (ff_cold)
+and 1.23 (ff_hot) to 1.41 and 1.54. Joined only during the first hold it gave 1.37 and 1.33,
+and a smaller switch (1/0.15 instead of 2/1, less channel charge into side2) gave 1.35 and
+1.32, so the overshoot_h_high row is open at ff. Status: on the pending list.
 
 Loop-gain reading from a slewing integrator
 -------------------------------------------
