@@ -1,4 +1,4 @@
-.subckt agc VDD VSS V1 IBA IAGC IDET RANGE IBT IBL CTRLO CTRLI
+.subckt agc VDD VSS V1 IBA IAGC IDET RANGE IBT IBL CTRLO CTRLI Y Z X VREF
 
 * range select, RANGE high is range H
 xrangep range_n RANGE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -103,6 +103,11 @@ xtopmon top_idle top_drive VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as
 xtopdn top_idle droop_n top_idle_mid VSS sky130_fd_pr__nfet_01v8 w=0.55 l=4.6 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ half the droop, two in series
 xtopdns top_idle_mid droop_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=4.6 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xtopidc top_idle VSS sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ 15 ff
+* The monitor capacitor grows four times in range L with the period. At 15 ff, ITUNE 32 ua and
+* range L, top_idle and bottom_idle timed out between two peaks, the boosts ran every cycle and
+* the bottom hold sat 50 mv above the trough, so V1 settled at 124 to 131 mv at ff.
+xtopidcl top_idle top_idle_switch sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6 $ 45 ff more in range L
+xtopidsw top_idle_switch range_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtopbs top_boost_src scale_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.66 l=8 ad=0.77 as=0.77 pd=5.9 ps=5.9 $ IAGC/48
 xtopbe top_boost top_idle top_boost_src VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtopbd top_boost top_boost VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -113,37 +118,58 @@ xbotmon bottom_idle bottom_out VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=1.3 ad=0
 xbotup bottom_idle scale_p bottom_idle_mid VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=7 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ half the droop, two in series
 xbotups bottom_idle_mid scale_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=7 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbotidc bottom_idle VDD sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ 15 ff, to VDD so the monitor starts idle at power-up
+xbotidcl bottom_idle bottom_idle_switch sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6 $ 45 ff more in range L
+xbotidsw bottom_idle_switch RANGE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbotbs bottom_boost_src agc_sink VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=6.6 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ IAGC/48
 xbotbe bottom_boost bottom_idle bottom_boost_src VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbotbd bottom_boost bottom_boost VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbotbo bottom_hold bottom_boost VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* amplitude error, half the held difference against tap9 and tap5
+* amplitude error, half the held difference against tap8 and tap4
+* The taps sit 0.1 v either side of 0.3 v, near the middle of V1 at every corner. Against
+* tap9 and tap5 both pairs were steered 80 mv off balance at ss_cold and lost two thirds of their gain.
 * The error amplifier runs at IAGC/32 a pair. Its side loads are twelve times wider than
 * the copies into CTRLO, which sets the integrator gain while every mirror stays large.
 xsensetail sense_top scale_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ IAGC/32
 xsensea side1 top_hold sense_top VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 64 um2 for offset
-xsenseb side2 tap9 sense_top VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsenseb side2 tap8 sense_top VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xsensetailb sense_bottom scale_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ IAGC/32
-xsensec side1 tap5 sense_bottom VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsensec side1 tap4 sense_bottom VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xsensed side2 bottom_hold sense_bottom VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * side loads, the diode on side2 carries the proportional path
-xside1 side1 side1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=9 mult=12 m=12 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ twelve copies wide
-xside2 side2 side2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=9 mult=12 m=12 ad=0.44 as=0.44 pd=3.58 ps=3.58
+* Both sides carry 3 IAGC/64 more than the pairs give them, which lowers the proportional
+* gain 2.5 times. Without it the loop crossed over near f0/10 at ITUNE 32 uA with 30 degrees of margin.
+xside1 side1 side1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=4.5 mult=12 m=12 ad=0.22 as=0.22 pd=2.08 ps=2.08 $ twelve copies wide
+xside2 side2 side2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=4.5 mult=12 m=12 ad=0.22 as=0.22 pd=2.08 ps=2.08
+xsidebias1 side1 scale_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 3 IAGC/64
+xsidebias2 side2 scale_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * integrator into CTRLO
-xint1 int1_drain side1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=9 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ small, so the side nodes stay fast for the proportional path
-xint2 int2_drain side2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=9 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xint1 int1_drain side1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=4.5 ad=0.22 as=0.22 pd=2.08 ps=2.08 $ a twelfth of the side load
+xint2 int2_drain side2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=4.5 ad=0.22 as=0.22 pd=2.08 ps=2.08
 xint1c CTRLO tap12 int1_drain VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, both copies see the same drain voltage
 xint2c pump tap12 int2_drain VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpumpa pump_top pump_top VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 128 um2, its mismatch is an input offset
-xpumpb pump pump pump_top VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpumpc pump_out pump_top VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpumpd CTRLO pump pump_out VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xintcap CTRLO side2 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85 $ 5 pf, bottom plate on the zero diode
-xintcapl CTRLO integ_switch sky130_fd_pr__cap_mim_m3_1 w=86.45 l=86.45 $ 15 pf more in range L
-xintsw integ_switch range_n side2 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The pump is a plain mirror of regular pfets. An lvt diode at ITUNE 0.5 ua, ff, 85 c carried its
+* 0.4 na at a Vsg near zero and the pump gave 1.7 times its input, and a regular stacked
+* cascode left the integrator copies no headroom at ss, 0 c.
+xpumpa pump pump VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 um2, so the mirror settles within the holds at nanoamps
+xpumpc CTRLO pump VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ l=4 keeps the Vds error small
+xintcap CTRLO side2 sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6 $ 6 pf, bottom plate on the zero diode
+xintcapl CTRLO integ_switch sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6 $ 6 pf more in range L
+xintsw integ_switch integ_gate side2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, little charge into side2 when it opens
+* The range L capacitor also joins side2 during the power-up hold, so in range H its floating
+* plate keeps nearly the charge of the working capacitor. Left at its power-up level, the plate
+* sat 0.5 v above side2, and a change to range L stepped CTRLO down by 0.23 v onto the low clamp.
+* It is left out of the integrator hold, where its load on side2 raised the overshoot at
+* ITUNE 32 ua at ff from 1.25 to 1.54.
+xintnorp1 integ_nor_mid range_n VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xintnorp2 integ_gate_n hold integ_nor_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xintnorn1 integ_gate_n range_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xintnorn2 integ_gate_n hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xintgp integ_gate integ_gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xintgn integ_gate integ_gate_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
 
 * low clamp at tap14
 * Only the part of the clamp pair current above the threshold sink reaches the
@@ -162,7 +188,7 @@ xlowo CTRLO low_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 p
 * high clamp at tap23
 * The pair sinks straight from CTRLO. Its small tail keeps the leak at the
 * operating point, 0.25 v below tap23, near 10 pa, a 0.2 mv amplitude error.
-xhightail high_tail agc_sink VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=8.8 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ IAGC/64, twice the integrator current
+xhightail high_tail agc_sink VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=8.8 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ IAGC/64, three times the integrator current
 xhigha CTRLO CTRLO high_tail VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xhighb VDD tap23 high_tail VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -170,7 +196,7 @@ xhighb VDD tap23 high_tail VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.
 * The integrator alone takes about 100 cycles to cross from the low clamp to the balance
 * point. While side1 carries less than a quarter of its share, a current four times the integrator's
 * lifts CTRLO, fading out at tap16 so that it never pushes past the balance point.
-xsatup sat_up side1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=9 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ 1/12 of side1
+xsatup sat_up side1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=4.5 ad=0.22 as=0.22 pd=2.08 ps=2.08 $ 1/12 of side1
 xsatupt sat_up scale_p sat_up_mid VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ a quarter of that, two in series
 xsatupts sat_up_mid scale_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbstups boost_up_src agc_sink VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=4.4 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ IAGC/32
@@ -189,6 +215,59 @@ xsteerd steer_diode steer_diode VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 mult=2 m
 xsteert steer_tail steer_diode VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 mult=2 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide for 0.15 v of headroom at 8 ua
 xsteerb IBT tap18 steer_tail VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 mult=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion up to 4 ua a side
 xsteerl IBL CTRLI steer_tail VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 mult=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* power-up hold
+* Y, Z and VREF are tied to X until the timer has run about 6 us on the smaller of IDET/64
+* and IAGC/16, so the hold outlasts the supply ramp and the ITUNE pin's settling. Started from
+* the ramp instead, the core rang at 0.3 v or more before any loop could act.
+xtimsrc timer_source IDET VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ about IDET/64
+xtimtune timer IAGC timer_source VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about IAGC/16, in series so the smaller one sets the current
+xtimcap timer VSS sky130_fd_pr__cap_mim_m3_1 w=19 l=19 $ 0.75 pf
+xtimap timer_n timer VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, little crowbar current on the slow ramp
+xtiman timer_n timer VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtimbp release timer_n VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtimbn release timer_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xholdp hold release VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xholdn hold release VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xholdy Y hold kick VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 kohm at ss against 40 pf in range L
+xholdz Z hold X VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xholdr VREF hold X VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bypasses the 7 us reference filter
+
+* integrator hold, about 17 us at ITUNE 8 uA
+* The side nodes settle slowly while the held integrator capacitor loads side2, and a
+* release before they settle kicks CTRLO by 10 to 15 mv. The hold runs on the smaller of
+* IDET/16 and IAGC/32, so it scales with that time constant. It stays short at ITUNE 32 uA,
+* where the preset lies 6 mv off the balance and the envelope grows while it is held.
+xtim2src timer2_mid IDET VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ about IDET/16
+xtim2tune timer2_source IAGC timer2_mid VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ about IAGC/32, in series
+xtim2en timer2 hold timer2_source VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ counts from the end of the first hold
+xtim2cap timer2 VSS sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2 $ 0.6 pf
+xtim2capl timer2 timer2_switch sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2 $ 0.6 pf more in range L, where the integrator capacitor is twice as large
+xtim2sw timer2_switch range_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtim2ap timer2_n timer2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtim2an timer2_n timer2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtim2bp release2 timer2_n VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtim2bn release2 timer2_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xhold2p hold2 release2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold2n hold2 release2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* The switch on CTRLO opens on the slow edge of timer2_n, before the preset divider is cut.
+* Opened together with the divider, it let CTRLO follow the preset node down by 2 mv.
+xholdc CTRLO timer2_n preset VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* integrator preset, VDD/2 like tap18
+* The main divider is too weak to charge the integrator in time, so a stiff one draws
+* 19 ua for the length of the hold.
+xpresetp preset_top release2 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide enough to match the nfet below, so the preset sits at VDD/2 within a millivolt
+xpresett preset_top preset VSS sky130_fd_pr__res_high_po_0p35 l=50
+xpresetb preset preset_bottom VSS sky130_fd_pr__res_high_po_0p35 l=50
+xpresetn preset_bottom hold2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* start offset
+* Y is held 0.09 v above X, so the oscillator starts from about its final amplitude and the
+* loop has no growth to catch. 1.5 ua of IDET through 60 kohm, both gated by the hold.
+xkicksrc kick_source IDET VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one IDET unit
+xkicksw kick release kick_source VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkickr kick X VSS sky130_fd_pr__res_high_po_0p35 l=64 $ 60 kohm
 
 * wire loads
 cwctrl CTRLO VSS 10f $ wire load

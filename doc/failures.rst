@@ -127,10 +127,55 @@ loop gain and read low, so V1 grew to about 270 mV. IDET is now 3/5 of IREF (6 u
 Amplitude at the ends of the tuning range
 -----------------------------------------
 
-The tune bench refuses a frequency unless V1 holds 80 to 120 mV steadily. At ITUNE 0.5 uA the
-amplitude loop at ss still drifts by about 2.5 % over the last 20 of 400 cycles, at ff, 85 C it
-settles near 68 mV because leakage adds to the small droop current, and at 32 uA in range L at ff
-it settles at 124 to 131 mV. Status: open, on the pending list.
+The tune bench refuses a frequency unless V1 holds 80 to 120 mV steadily. It first started from
+an operating point, where the integrator rests on its low clamp because V1 does not swing, and
+the integrator then slewed for hundreds of cycles, longest at ITUNE 0.5 uA. The bench read 162
+and 204 mV, still falling, in range H at tt and ss_cold. It now ramps the supply and the
+references from rest like the osc bench, so the loop starts from its own preset, and reads
+96.2 mV and 0.04 % drift there at tt.
+
+At ITUNE 0.5 uA in range L at ff, 85 C, V1 settled at 39 mV. The side nodes stood 22 mV apart
+because the integrator pump, a cascoded lvt mirror, gave 1.7 times its input of 0.36 nA. An lvt
+diode carries that current at a Vsg near zero, where the copy depends on its Vds. A regular
+pfet cascode in its place left no headroom for the integrator copies at ss, 0 C, so CTRLO fell
+onto the low clamp. The pump is now a plain mirror of regular 4/4 pfets, and V1 holds 101.3 mV
+there.
+
+At ITUNE 32 uA in range L at ff, V1 settled at 124 to 131 mV. The idle monitors' 15 fF
+capacitors timed out between two peaks at that period, so the faster droop ran every cycle
+and the bottom hold sat 52 mV above the trough. The monitor capacitors now grow four times in
+range L with the period, and V1 holds 118.1 mV at ff, 85 C.
+
+Recovery after a change to range L
+----------------------------------
+
+After a change from range H to range L at ITUNE 8 uA, V1 rang at 340 to 370 mV and took 111 to
+123 cycles to return within 10 % (tt, ff_cold), and longer at ss_hot. Three changes were run
+at tt. Segments of 200 cycles instead of 120 in the rangeswitch bench only made the reading
+steady (111 cycles, 7 % drift before, 113.5 cycles after). An edge detector on RANGE that
+restarted the power-up hold gave 113.5 cycles, and probing showed why: CTRLO fell by 0.23 V onto
+the low clamp at the change. The range L integrator capacitor's switched plate had floated in
+range H at its power-up level, 0.5 V above side2, and shared that charge with CTRLO when the
+switch closed. The switch is now also closed during the power-up holds, so the plate holds the
+working capacitor's charge in range H, and the recovery takes 30.9 to 43.3 cycles over the
+five corners. The edge detector was dropped.
+
+Joining that capacitor to side2 for the whole power-up sequence loaded side2 during the
+integrator hold and raised the start overshoot at ITUNE 32 uA in range H from 1.25 (ff_cold)
+and 1.23 (ff_hot) to 1.41 and 1.54. Joined only during the first hold it gave 1.37 and 1.33,
+and a smaller switch (1/0.15 instead of 2/1, less channel charge into side2) gave 1.35 and
+1.32, so the overshoot_h_high row is open at ff. Status: on the pending list.
+
+Loop-gain reading from a slewing integrator
+-------------------------------------------
+
+The agc bench read -149.7 degrees for one mismatch sample at ss_cold (ITUNE 8 uA, range H) and
+47 to 79 degrees for the others, with gains that did not fall with frequency. The bench started
+from an operating point with CTRLO on the low clamp, and the integrator was still slewing 0.3 mV
+a microsecond when the tones were read, 64 mV over the record. The bench now starts CTRLO from
+the VDD/2 preset, waits 250 cycles before the tones and fits the last 300 of 600 cycles. The
+extractor refuses a record whose return drifts by more than ten times the injected tone. The
+same samples read 71.2 to 80.2 degrees.
 
 Loop-gain reading of the X buffer
 ---------------------------------
@@ -138,6 +183,91 @@ Loop-gain reading of the X buffer
 With the two-slice conveyor as its load, the continuous phase of the X buffer's loop gain slipped
 a whole turn near 2 MHz, where the gain falls smoothly, and the bench printed -283 degrees for a
 margin of 77 degrees. The bench now reads the margin modulo 360.
+
+Start-up set by clipping
+------------------------
+
+From the supply ramp the first-cut macro overshot its final amplitude 6.3 times (V2, range H,
+ITUNE 8 uA, typical corner) and took 66 cycles to come back within 10 %. Y and Z start at 0 V
+and reach their rest point near 0.79 V within about one cycle once the bias appears, which rings
+the core at 0.3 V or more, and with the integrator resting at full IBT the envelope grows by
+about 1 neper a cycle. Even at full IBL the ramp alone left a first cycle 1.55 times the final
+amplitude. Fix: a power-up hold in the amplitude loop ties Y, Z and VREF to X until a timer has
+run on the smaller of IDET/64 and IAGC/16. Y is held 0.09 V above X, so the core starts near its
+final amplitude, and the integrator is then held at VDD/2 (the even split) while the detectors
+find the peaks and the side nodes of the error amplifier settle. Released together with the
+states, the loop read zero amplitude and its proportional path drove full IBT.
+
+Detector reference off the middle of V1
+---------------------------------------
+
+The two peak comparisons were made against tap9 and tap5 (0.45 and 0.25 V at 1.8 V), whose
+middle sits 70 to 100 mV above the middle of V1 at the slow corners. Both weak-inversion pairs
+were then steered far off balance and the error amplifier lost about two thirds of its gain at
+ss_cold. The references are now tap8 and tap4, 0.1 V either side of 0.3 V.
+
+Slow amplitude loop at the bottom of range L
+--------------------------------------------
+
+At ITUNE 0.5 uA in range L the amplitude still drifted by 1 to 2 % over the last 20 of 300
+cycles, because the integrator charge a cycle falls with ITUNE to the power 0.45 and the range L
+integrator capacitor was four times that of range H. It is now twice that of range H.
+
+Integrator pump that never settled
+----------------------------------
+
+At ss_cold (ITUNE 8 uA, range H) the envelope swung from 78 to 132 mV and back over about 70
+cycles after the start while CTRLO moved by 3 mV. Device currents showed the integrator's
+source half, a pMOS mirror of 128 um² gates carrying 1 to 3 nA, passing 20 to 80 pA for the
+first 100 us, because its time constant was near 45 us and it started far from its operating
+point. Only the sink half acted, so CTRLO drifted 13 mV the wrong way while V1 stood 30 % above
+its final amplitude. Fix: a 16 um² mirror. The overshoot at ss_cold fell from 1.53 to 1.05.
+
+Integrator preset below the even split
+--------------------------------------
+
+The preset divider that holds CTRLO at VDD/2 during the integrator hold was switched by a pfet
+of twice the on-resistance of its nfet, so the preset sat 4.5 mV low, on the IBT side, and the
+envelope grew by about 8 % a cycle while the integrator was held. The pfet is now 10/0.15.
+The CTRLO switch also opened one inverter delay after the divider's pfet, so CTRLO followed
+the divider down by 2 mV at the release and the start overshot 1.2 at ss_cold. That switch now
+opens on the slow edge of timer2_n, before the divider is cut.
+
+Release kick from the side nodes
+--------------------------------
+
+While CTRLO is held, the integrator capacitor loads side2, so side2 settles with a time
+constant of about 6 us at ITUNE 8 uA after the detectors find the peaks. A release 2.5 us after
+the states kicked CTRLO by 10 to 20 mV toward IBL and the envelope fell to 30 % of its final
+value before the loop caught it. The integrator hold now runs on the smaller of IDET/16 and
+IAGC/32 (about 17 us at 8 uA), so it scales with that time constant. A replica of side2 for
+the held bottom plate missed the real level by 8 to 30 mV, because the units of different width
+fall into different model bins, and tying side1 to side2 during the hold settled no faster.
+Both were dropped.
+
+Proportional gain of the amplitude loop
+---------------------------------------
+
+With the pump working the loop crossed over near f0/12 at ITUNE 8 uA and f0/10 at 32 uA, where
+the peak detectors' delay left 57 and about 30 degrees of margin. A capacitor from CTRLO to VSS
+lowered the proportional gain but loaded side2 and put a pole at the crossover (46 and 29
+degrees). Both side loads now carry 3 IAGC/64 more than the error pairs give them, which lowers
+the proportional gain 2.5 times without a new pole, and the integrator capacitor is 6 pF so
+the integral zero moves down with it. The margin is 62 to 83 degrees over the corners at
+8 uA and 48 to 53 degrees at 32 uA at tt and ss.
+
+Amplitude loop across the tuning range
+--------------------------------------
+
+The loop's crossover follows ITUNE over f0, which follows ITUNE to the power 0.55, so the
+crossover moves from about f0/10 at 32 uA to f0/90 at 0.5 uA, and the integral zero moves
+with ITUNE. No single proportional gain gave 45 degrees at both ends. At 32 uA the balance of
+CTRLO also sits 6 to 8 mV above the VDD/2 preset, from the excess phase of the core near
+2 MHz, so the envelope grows about 15 % a cycle during the integrator hold at ff. At 0.5 uA
+the integrator currents are 0.3 to 0.6 nA (see the amplitude at the ends of the tuning range for
+the pump). Status: open for the margin at both ends, on the pending list. A larger range L
+integrator capacitor (24 pF) made the range L loop slower still (162 cycles to settle) and was
+dropped.
 
 Deep n-well tap of the conveyor pockets
 ---------------------------------------
