@@ -3,9 +3,15 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had only the requirements and the
 plan, and were asked to break it with concrete cases. A second review of the plan added the
-cases C1 to C4. The table keeps each finding, the fix carried by the design, and the run that
-covers it with its result so far. Figures are from the schematic at the typical corner unless
-the row says otherwise.
+cases C1 to C4. The first cut was then reviewed as built, which gave F1 to F10. The table keeps
+each finding, the fix carried by the design, and the run that covers it with its result so far.
+
+The F rows quote ``signoff sim`` runs of commit 2b0c65a on 2026-12-25 at the five corners:
+schematic runs with ``--schematic`` (osc at ITUNE 8 uA, tune, quad with three seeds), and runs
+on the extracted core and bank (osc at ITUNE 8 uA, tune, quad at tt with three seeds and at
+ss_cold with two, which is all that the extracted run finished). The rangeswitch and buffer
+figures are from the amplitude-loop work on the schematic. The R and C rows quote the
+schematic at the typical corner unless they say otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -22,7 +28,7 @@ the row says otherwise.
      - blocks function
      - Translinear loop, mirror diodes and followers on lvt devices. X and VREF come from a
        replica of the conveyor stack in the references block.
-     - Block bench ``headroom`` (ITUNE 32 uA, 110 mV swing). At tt the worst device keeps 230 mV above Vdsat at rest and 94 mV with the swing (13 low-slice devices are off there by design). Not yet run at ss, 1.71 V, 0 C through the committed bench; a scratch run of the same cell there gave 53 mV.
+     - Block bench ``headroom`` (ITUNE 32 uA, 110 mV swing), run by ``make blocks`` and ``make crossings``. With the resized high slice the worst device keeps 177 mV above Vdsat at rest and 39 mV with the swing at tt, and dips 10 mV into triode at the swing peak at ss_cold (xmbb) and 41 mV at ff, 1.71 V, 85 C (xm4b). Listed in the pending file.
    * - R2
      - The conveyor spans about 53:1 in current between the headroom point and the THD point, so
        sized for headroom it is in weak inversion at the THD point and its HD3 reaches V1.
@@ -78,13 +84,13 @@ the row says otherwise.
      - The limits imply more runs than CI can afford at 3 CPU-minutes each.
      - risks CI time
      - Benches start near balance where they can, and their step follows the expected period.
-     - CPU time per bench in the README. At tt the worst device keeps 230 mV above Vdsat at rest and 94 mV with the swing (13 low-slice devices are off there by design). Not yet run at ss, 1.71 V, 0 C through the committed bench; a scratch run of the same cell there gave 53 mV.0
+     - CPU time per bench in the README.
    * - R11
      - C_H of 16 pF does not fit 0.07 mm2 of MIM array.
      - minor
      - C_H is 8 units of 1.17 pF (9.34 pF), 64 units in an 8 by 8 array with a ring of dummies,
        about 0.068 mm2 at a 26 um pitch.
-     - Area from the drawn cell, pending with the layout.
+     - Drawn bank: 270.0 by 297.7 um (0.080 mm2 with the switches and the dummy ring), C_H 10.24 pF extracted at tt, 9.14 to 11.40 pF over the corners (``signoff run`` of the bank).
    * - C1
      - No fixed conveyor sizing meets both the headroom at 32 uA and the THD at 200 kHz.
      - blocks thd
@@ -109,3 +115,66 @@ the row says otherwise.
      - The tune bench fails unless V1 is within 80 to 120 mV and its amplitude changes by less
        than 2 % over the measured cycles.
      - Tests of the tune extractor. The tune bench fails unless the amplitude holds. At 0.5 uA in range L it settled to 101.5 mV with a change of 1.1 % over the last 20 cycles after 400 cycles.
+   * - F1
+     - The start clipped: V2 overshot its final amplitude 3.9 to 6.7 times from the supply ramp.
+     - blocks startup intent
+     - Power-up hold that ties Z and VREF to X and Y 0.09 V above it, integrator held at its
+       preset while the detectors find the peaks, pump and side loads resized.
+     - Rows overshoot and settle (osc). Schematic, nominal: overshoot 1.00 to 1.07, settle 8 to
+       59 cycles at ITUNE 8 uA. Extracted core and bank: overshoot 1.31 to 1.70 at tt, ss_cold and
+       ss_hot, so the row is pending (see the pending file).
+   * - F2
+     - The quad trim landed 14 % below to 25 % above 800 kHz.
+     - bench fault
+     - Secant search on log f against log ITUNE, refused outside 1 %.
+     - quad and thd print f_err_pct, -0.55 to +0.92 % in every run of the final schematic and
+       extracted runs.
+   * - F3
+     - Crossing phase dominated by HD2 and HD3 of V1 at the top of range H.
+     - blocks phase
+     - Both phase measures printed, the row takes the larger. High conveyor slice in moderate
+       inversion with its p side 8 times the n side in W/L.
+     - phase row, 0.10 to 0.99 deg on the schematic and 0.50 to 1.40 deg on the extraction over
+       the corners and seeds run; quad_thd 0.36 to 1.18 % on the schematic.
+   * - F4
+     - The amplitude was refused at the ends of the tuning range.
+     - blocks range rows
+     - Pump of regular pfets, idle monitors scaled with the range, the tune bench started from a
+       supply ramp.
+     - Range rows: V1 88.3 to 112.5 mV and steady at all four points and five corners, schematic
+       and extracted.
+   * - F5
+     - Benches named the kit by an absolute path, stray logs at the root.
+     - hygiene
+     - Every bench runs through ``signoff sim``, which supplies models and temperature.
+       ``make blocks`` runs the block benches at tt and ss_cold.
+     - ``make osc`` and ``make blocks`` on the CI machine.
+   * - F6
+     - ITUNE and IREF fed through 10 Mohm.
+     - risk, range rows
+     - 1 Gohm and 1 pF in every bench.
+     - Range rows rerun.
+   * - F7
+     - trim.py took THD and phase from an unsettled record.
+     - risk, thd and phase
+     - The trim refuses unless V1 holds 80 to 120 mV and is steady, and its last run is 400
+       cycles of the measured frequency.
+     - Tests of the trim search (``tests/test_trim.py``).
+   * - F8
+     - The floating plates stepped Y and Z at the first change to range L.
+     - risk, RANGE while running
+     - The range L integrator capacitor is joined to side2 during the power-up hold, so the
+       change no longer steps CTRLO. The plates themselves still float.
+     - Row recover (rangeswitch bench): 28 to 43 cycles over the five corners on the schematic.
+   * - F9
+     - V1's trough left the buffer sink near the edge of saturation.
+     - risk, thd and amplitude
+     - V1 minimum and the sink's Vds - Vdsat printed by the osc bench.
+     - Row buffer_room: 61 mV at ss_hot, 87 mV at ss_cold, schematic and extracted alike.
+   * - F10
+     - The Z copy lags about 1.6 deg at 800 kHz, more after extraction.
+     - risk, phase after extraction
+     - Copy nets kept short in the layout (34 fF on copy_n, 30 fF on copy_p). A smaller copy was
+       tried twice and dropped, because it moved the phase by less than 0.4 deg and left the high
+       slice in triode at 32 uA.
+     - phase row on the extraction, worst 1.40 deg (tt, sample 2).

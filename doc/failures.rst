@@ -335,7 +335,8 @@ the pairs as two copies of 12 um), so they share the schematic's bin. The low sl
 (xmo1a, xmo2a, 8/2) keeps two copies of 4 um for its common centroid, and the extracted gm at
 ITUNE 8 uA is 41.7 uS against 42.9 uS on the schematic at the typical corner. One 8 um finger
 each gives 43.0 uS. The Z copy nfets (xm7, xm8, 6/1) are drawn as two copies of 3 um for the
-same reason.
+same reason. Both pairs are now written in the schematic as the fingers that are drawn (4/2 and
+3/1, two of each), so the schematic and the extraction use the same bin.
 
 Quadrature phase on the drawn core
 ----------------------------------
