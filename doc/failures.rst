@@ -386,3 +386,13 @@ the low slice's n half is relatively stronger at the fast corner (4.6 % HD2 in t
 The same slice carries 800 kHz at ff, 1.89 V, 85 C, where the THD was 1.33 %. The low slice pfet
 is now 2.5/1 instead of 2/1, which brings the X current HD2 to 3.0 % at the worst corner and
 keeps it under 1 % at the others. The THD at 200 kHz at ff, 1.89 V, 0 C is now 0.89 %.
+
+Start-up overshoot on the extracted core
+----------------------------------------
+
+On the schematic the start stays within 1.07 of the final amplitude at every corner (ITUNE
+8 uA, range H). With the core and the bank from their extraction it reaches 1.31 to 1.70 at tt,
+ss_cold and ss_hot, and up to 3.66 with mismatch (ss_hot, sample 3, CI run of commit ffa3db9).
+The extraction lowers gm by about 3 % and adds 1.2 pF of plate coupling on Y and on Z, which
+moves the balance of the loop away from the VDD/2 preset, so the envelope grows while the
+integrator is held. Status: open, on the pending list, with no attempt on the extraction yet.

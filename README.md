@@ -51,37 +51,69 @@ amplitude pair (negative conductance on Y) and an equal loss pair.
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with junction areas and
-estimated wire loads), from one run of `signoff run signoff/piazza_sine.toml` on 2026-12-25 over
-the five corners of the limits (tt; ss at 1.71 V, 0 and 85 C; ff at 1.89 V, 0 and 85 C), except
-the vcm_pm figures, which come from the CI run on a clean clone after a fix to how that bench
-reads its margin (every other figure was the same in both runs). No layout is drawn yet and
-the model is not built, so no figure comes from an extracted layout or from the model.
+The figures below come from the CI run on a clean clone of commit ffa3db9 on 2026-12-25
+(`bash .ci/run`, `signoff run signoff/piazza_sine.toml`). That run simulates the drawn core and
+capacitor bank from their extraction and the other blocks (bias, references, amplitude loop,
+buffers) from their schematics, at the five corners of the limits (tt; ss at 1.71 V, 0 and
+85 C; ff at 1.89 V, 0 and 85 C), with three fixed mismatch seeds on the rows that sample. The
+schematic figures of the same commit are in the issue's closing note. Rows with no figure had
+not finished when this table was written.
 
-| Row | Limit | tt | Over the corners run | Source | Status |
-|---|---|---|---|---|---|
-| function_tt (V1 lead, ITUNE 8 uA, range H) | 80 to 100 deg | 88.6 | tt only | schematic, osc | met |
-| function | 80 to 100 deg | 88.6 | 87.0 to 89.8 | schematic, osc | met |
-| range_l_low (f at 0.5 uA, range L) | at most 50 kHz | 36.1 | 28.2 to 45.8 | schematic, tune | pending: amplitude not settled at ss, 68.8 mV at ff_hot |
-| range_l_high (f at 32 uA, range L) | at least 200 kHz | 416.7 | 332 to 507 | schematic, tune | pending: amplitude 124 to 131 mV at ff |
-| range_h_low (f at 0.5 uA, range H) | at most 200 kHz | 136.9 | 107 to 173 | schematic, tune | pending: amplitude not settled at ss, 67.7 mV at ff_hot |
-| range_h_high (f at 32 uA, range H) | at least 800 kHz | 1578.9 | 1270.6 to 1883.5 | schematic, tune | met |
-| phase (error at 800 kHz, 3 seeds a corner) | at most 2 deg | 1.68 | 0.18 to 2.67, 6 of 15 above | schematic, quad | pending |
-| ratio (V1/V2 at 800 kHz) | 0.8 to 1.25 | 1.00 | 0.99 to 1.12 | schematic, quad | met |
-| amplitude (V1, ITUNE 8 uA) | 80 to 120 mV | 99.8 | 94.6 to 105.0 | schematic, osc | met |
-| thd (V1 at 200 kHz, range H) | at most 1.5 % | 0.73 | 0.42 to 1.27 | schematic, thd | met |
-| thd_stretch | at most 0.5 % | 0.73 | 0.42 to 1.27 | schematic, thd | missed (stretch) |
-| startup (cycles90, 3 seeds a corner) | at most 100 cycles | 3.9 to 4.0 | 2.3 to 4.4 | schematic, osc | met |
-| loop_pm (amplitude loop, 3 seeds a corner) | at least 45 deg | 64 to 67 | 60.0 to 82.2 | schematic, agc | met |
-| vcm_pm (X buffer) | at least 60 deg | 77.0 | 76.1 to 78.1 | schematic, vcm | met |
-| supply (ITUNE 32 uA, range H) | at most 750 uA | 329.3 | tt only | schematic, osc | met |
-| model_freq | at most 5 % | | | model not built | pending |
-| noise_stretch | at most -110 dBc/Hz | | | model not built | not measured (stretch) |
+| Row | Limit | Least to greatest | Worst (where) | Status |
+|---|---|---|---|---|
+| function_tt | at least 80 and at most 100 deg | 90.11 to 90.11 | 90.11 (tt) | met |
+| function | at least 80 and at most 100 deg | 89.65 to 90.59 | 90.59 (ff cold) | met |
+| range_l_low | at most 50 kHz | 27.33 to 44.77 | 44.77 (ff cold, 0.5 uA L) | met |
+| range_l_high | at least 200 kHz | 308.2 to 448.8 | 308.2 (ss hot, 32 uA L) | met |
+| range_h_low | at most 200 kHz | 102.6 to 165.6 | 165.6 (ff cold, 0.5 uA H) | met |
+| range_h_high | at least 800 kHz | 1154 to 1649 | 1154 (ss hot, 32 uA H) | met |
+| phase | at most 2 deg | 0.3695 to 1.399 | 1.399 (tt, sample 2) | met |
+| ratio | at least 0.8 and at most 1.25  | 0.9299 to 1.053 | 0.9299 (ff cold) | met |
+| amplitude | at least 80 and at most 120 mV | 94.97 to 105.4 | 105.4 (ff cold) | met |
+| thd | at most 1.5 % | 0.5766 to 0.6514 | 0.6514 (ff hot) | met |
+| thd_stretch | at most 0.5 % | 0.5766 to 0.6514 | 0.6514 (ff hot) | missed (stretch) |
+| startup | at most 100 cycles | 5.239 to 49.31 | 49.31 (ff cold, sample 2) | met |
+| loop_pm | at least 45 deg | 62.49 to 74.48 | 62.49 (ss hot, sample 2) | met |
+| vcm_pm | at least 60 deg | 74.7 to 77.02 | 74.7 (ff cold) | met |
+| supply | at most 750 uA | 334.3 to 334.3 | 334.3 (tt, 32 uA H) | met |
+| model_freq | at most 5 % | | | pending, no figure |
+| noise_stretch | at most -110 dBc/Hz | | | not measured (stretch) |
+| overshoot | at most 1.3  | 1 to 3.657 | 3.657 (ss hot, sample 3) | missed, pending |
+| settle | at most 100 cycles | 7.384 to 51.9 | 51.9 (ss hot, sample 1) | met |
+| buffer_room | at least 50 mV | 60.95 to 131.9 | 60.95 (ss hot) | met |
+| amplitude_l_low | at least 80 and at most 120 mV | 88.65 to 101.8 | 88.65 (ss hot, 0.5 uA L) | met |
+| amplitude_h_high | at least 80 and at most 120 mV | 98.76 to 112.3 | 112.3 (ff hot, 32 uA H) | met |
+| startup_l_low | at most 100 cycles | 2.262 to 2.502 | 2.502 (ff cold, 0.5 uA L) | met |
+| startup_h_high | at most 100 cycles | 18.81 to 41.74 | 41.74 (ss cold, 32 uA H) | met |
+| overshoot_l_low | at most 1.3  | 1 to 1.266 | 1.266 (ss hot, 0.5 uA L) | met |
+| overshoot_h_high | at most 1.3  | 1 to 2.01 | 2.01 (ff cold, 32 uA H) | missed, pending |
+| settle_l_low | at most 100 cycles | 54.83 to 77.49 | 77.49 (ss cold, 0.5 uA L) | met |
+| settle_h_high | at most 100 cycles | 21.7 to 41.74 | 41.74 (ss cold, 32 uA H) | met |
+| loop_pm_l_low | at least 45 deg | | | pending, no figure |
+| loop_pm_h_high | at least 45 deg | | | pending, no figure |
+| recover | at most 100 cycles | | | no figure |
+| quad_thd | at most 1.5 % | 0.3481 to 1.114 | 1.114 (ff hot) | met |
+
+Both drawn cells pass DRC (KLayout deck and Magic), LVS and extraction in their own
+configurations, with their rows met at the five corners: gm times Rx of the core at ITUNE 8 uA
+0.994 (ff_hot) to 1.163 (ss_cold) against 0.64 to 1.5625, and C_H of the bank 9.14 (ff) to
+11.40 pF (ss) against 8 to 12 pF.
 
 cycles90 is counted from rest, where the supply ramp begins, so a start that finishes inside the
 5 us ramp still reads as a positive count. The tune bench refuses a frequency unless V1 holds 80
-to 120 mV and its amplitude changes by less than 2 % over the measured cycles, so the range rows
-above are pending on the amplitude, not on the frequency.
+to 120 mV and its amplitude changes by less than 2 % over the measured cycles.
+
+### Drawn core
+
+![The drawn CCCTA core (left) and capacitor bank (right)](doc/core_layout.png)
+
+`layout/core.py` draws the CCCTA core (140.5 by 137.6 um, 19,324 um2) and the capacitor bank
+(270.0 by 297.7 um, 80,384 um2) from Magic's device cells into `build/gds/`, and
+`layout/picture.py` renders the picture. The bank's 64 MIM units form an 8 by 8 common-centroid
+array inside a ring of dummies, with C1 in the outer columns and C2 in the middle, so Y and Z
+couple by 11 fF. The conveyor nfets whose bodies sit on Y and X have their own p-wells in deep
+n-well. The OTA pairs are split ABBA with dummies, and the Z copy mirrors are interdigitated
+beside the X pocket, which keeps copy_n at 34 fF and copy_p at 30 fF.
 
 ![V1 and V2 from a supply ramp at the typical corner](doc/osc_tt.png)
 
@@ -106,20 +138,23 @@ and ss_cold). The ss_cold detector reference is VDD/18 at 1.71 V, 95 mV.
 
 ### Run time
 
-`bash .ci/run` on a clean clone with an empty HOME took 12 min 26 s of wall time and 93
-CPU-minutes on 8 cores, of which the spec check took 707 s. CPU time per bench, estimated from
-the file times of each run folder in that run, against the plan's budget of about 140
-CPU-minutes for the whole configuration:
+The CI run on a clean clone of commit ffa3db9 (8 cores, empty HOME) started at 14:08 UTC and
+had not finished at 15:03, so it misses the budget of 30 minutes by more than 25 minutes. The
+power-up holds of the amplitude loop made every start-up bench begin with a supply ramp and
+hold, and the extracted core and bank add nodes, so a run now costs 2 to 4 times what it did in
+the first cut. CPU time per bench, estimated from the file times of each run folder of that run
+(runs still going at 15:03 are left out):
 
 | Bench | Runs | CPU min in all | CPU min a run |
 |---|---|---|---|
-| osc | 21 | 15.7 | 0.75 |
-| tune | 20 | 20.1 | 1.00 |
-| quad | 20 | 24.5 | 1.23 |
-| thd | 5 | 12.2 | 2.44 |
-| agc | 15 | 12.2 | 0.82 |
-| vcm | 5 | under 1 | under 0.1 |
-| total | 86 | about 85 | |
+| agc | 25 | 113.0 | 4.52 |
+| osc | 30 | 68.3 | 2.28 |
+| quad | 20 | 108.6 | 5.43 |
+| rangeswitch | 5 | 0.1 | 0.03 |
+| thd | 5 | 31.0 | 6.20 |
+| tune | 20 | 57.4 | 2.87 |
+| vcm | 5 | 0.2 | 0.03 |
+| total | 110 | 379 | |
 
 ## Running it
 
