@@ -139,7 +139,7 @@ and ss_cold). The ss_cold detector reference is VDD/18 at 1.71 V, 95 mV.
 ### Run time
 
 The CI run on a clean clone of commit ffa3db9 (8 cores, empty HOME) started at 14:08 UTC and
-had not finished at 15:03, so it misses the budget of 30 minutes by more than 25 minutes. The
+took 61 minutes of wall time and ended SIGNOFF FAIL, so it misses the budget of 30 minutes. The
 power-up holds of the amplitude loop made every start-up bench begin with a supply ramp and
 hold, and the extracted core and bank add nodes, so a run now costs 2 to 4 times what it did in
 the first cut. CPU time per bench, estimated from the file times of each run folder of that run
