@@ -56,8 +56,9 @@ The figures below come from the CI run on a clean clone of commit ffa3db9 on 202
 capacitor bank from their extraction and the other blocks (bias, references, amplitude loop,
 buffers) from their schematics, at the five corners of the limits (tt; ss at 1.71 V, 0 and
 85 C; ff at 1.89 V, 0 and 85 C), with three fixed mismatch seeds on the rows that sample. The
-schematic figures of the same commit are in the issue's closing note. Rows with no figure had
-not finished when this table was written.
+schematic figures of the same commit are in the issue's closing note. The run ended SIGNOFF
+FAIL: the thd trim refused its record at ss_cold and the agc bench read no margin at ITUNE
+0.5 uA in range L at ss_cold and ss_hot.
 
 | Row | Limit | Least to greatest | Worst (where) | Status |
 |---|---|---|---|---|
@@ -70,16 +71,16 @@ not finished when this table was written.
 | phase | at most 2 deg | 0.3695 to 1.399 | 1.399 (tt, sample 2) | met |
 | ratio | at least 0.8 and at most 1.25  | 0.9299 to 1.053 | 0.9299 (ff cold) | met |
 | amplitude | at least 80 and at most 120 mV | 94.97 to 105.4 | 105.4 (ff cold) | met |
-| thd | at most 1.5 % | 0.5766 to 0.6514 | 0.6514 (ff hot) | met |
-| thd_stretch | at most 0.5 % | 0.5766 to 0.6514 | 0.6514 (ff hot) | missed (stretch) |
+| thd | at most 1.5 % | 0.58 to 0.65 at four corners | refused at ss cold | missed, pending |
+| thd_stretch | at most 0.5 % | | | no figure |
 | startup | at most 100 cycles | 5.239 to 49.31 | 49.31 (ff cold, sample 2) | met |
 | loop_pm | at least 45 deg | 62.49 to 74.48 | 62.49 (ss hot, sample 2) | met |
 | vcm_pm | at least 60 deg | 74.7 to 77.02 | 74.7 (ff cold) | met |
 | supply | at most 750 uA | 334.3 to 334.3 | 334.3 (tt, 32 uA H) | met |
 | model_freq | at most 5 % | | | pending, no figure |
 | noise_stretch | at most -110 dBc/Hz | | | not measured (stretch) |
-| overshoot | at most 1.3  | 1 to 3.657 | 3.657 (ss hot, sample 3) | missed, pending |
-| settle | at most 100 cycles | 7.384 to 51.9 | 51.9 (ss hot, sample 1) | met |
+| overshoot | at most 1.3  | 1 to 3.26 | 3.26 (tt, sample 3) | missed, pending |
+| settle | at most 100 cycles | 42.35 to 51.42 | 51.42 (tt, sample 1) | met |
 | buffer_room | at least 50 mV | 60.95 to 131.9 | 60.95 (ss hot) | met |
 | amplitude_l_low | at least 80 and at most 120 mV | 88.65 to 101.8 | 88.65 (ss hot, 0.5 uA L) | met |
 | amplitude_h_high | at least 80 and at most 120 mV | 98.76 to 112.3 | 112.3 (ff hot, 32 uA H) | met |
@@ -90,8 +91,8 @@ not finished when this table was written.
 | settle_l_low | at most 100 cycles | 54.83 to 77.49 | 77.49 (ss cold, 0.5 uA L) | met |
 | settle_h_high | at most 100 cycles | 21.7 to 41.74 | 41.74 (ss cold, 32 uA H) | met |
 | loop_pm_l_low | at least 45 deg | | | pending, no figure |
-| loop_pm_h_high | at least 45 deg | | | pending, no figure |
-| recover | at most 100 cycles | | | no figure |
+| loop_pm_h_high | at least 45 deg | 41.89 to 86.09 | 41.89 (ff cold, 32 uA H) | missed, pending |
+| recover | at most 100 cycles | 26.1 to 41.43 | 41.43 (ss cold) | met |
 | quad_thd | at most 1.5 % | 0.3481 to 1.114 | 1.114 (ff hot) | met |
 
 Both drawn cells pass DRC (KLayout deck and Magic), LVS and extraction in their own
