@@ -579,6 +579,13 @@ def _agc(arguments):
     _report("pm_deg", margin)
 
 
+def _settled_arguments(parser):
+    parser.add_argument("file")
+    parser.add_argument("--amplitude-min", type=float, default=80, help="mV")
+    parser.add_argument("--amplitude-max", type=float, default=120, help="mV")
+    parser.add_argument("--steady-max", type=float, default=0.02, help="largest relative amplitude change")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sine.measure")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -591,10 +598,7 @@ def main(argv=None):
     switch.add_argument("--steady-max", type=float, default=0.02, help="largest relative amplitude change")
     switch.set_defaults(run=_rangeswitch)
     tune = commands.add_parser("tune", help="v(v1) v(v2) from near balance")
-    tune.add_argument("file")
-    tune.add_argument("--amplitude-min", type=float, default=80, help="mV")
-    tune.add_argument("--amplitude-max", type=float, default=120, help="mV")
-    tune.add_argument("--steady-max", type=float, default=0.02, help="largest relative amplitude change")
+    _settled_arguments(tune)
     tune.set_defaults(run=_tune)
     loop = commands.add_parser("agc", help="v(ctrli) v(ctrlo) around a series tone injection")
     loop.add_argument("file")
@@ -602,10 +606,7 @@ def main(argv=None):
     loop.add_argument("--window", type=float, default=0.5, help="share of the record, from its end, that is analysed")
     loop.set_defaults(run=_agc)
     quad = commands.add_parser("quad", help="v(v1) v(v2), settled")
-    quad.add_argument("file")
-    quad.add_argument("--amplitude-min", type=float, default=80, help="mV")
-    quad.add_argument("--amplitude-max", type=float, default=120, help="mV")
-    quad.add_argument("--steady-max", type=float, default=0.02, help="largest relative amplitude change")
+    _settled_arguments(quad)
     quad.set_defaults(run=_quad)
     distortion = commands.add_parser("thd", help="v(v1) over whole cycles")
     distortion.add_argument("file")
