@@ -2,14 +2,20 @@ piazza-sine amplitude loop gain on the running oscillator
 .option num_threads=1
 
 .param vdd=1.8 itune=8e-6 range_h=1 f_target=0 iref=10e-6
-.param inject=0.5e-3
+.param inject=0.5e-3 points=50
 
 * expected frequency from the typical tuning law, for tones, run length and step only
 .param fexp={690e3 * (itune / 8e-6) ** 0.55 * (range_h > 0.5 ? 1 : 0.25)}
-.param tsettle={250 / fexp}
-.param fbase={fexp / 80}
-.csparam tstop={600 / fexp}
-.csparam tstep={1 / (fexp * 100)}
+
+* Range L crosses over lower in f0 and settles from the preset in about 300 cycles at ss,
+* so it starts its tones later and an octave lower. The post fits the second half of the run.
+.param divisor={range_h > 0.5 ? 80 : 160}
+.param settle={range_h > 0.5 ? 150 : 400}
+.param cycles={range_h > 0.5 ? 400 : 1000}
+.param tsettle={settle / fexp}
+.param fbase={fexp / divisor}
+.csparam tstop={cycles / fexp}
+.csparam tstep={1 / (fexp * points)}
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -37,8 +43,8 @@ cload1 v1 0 5p
 cload2 v2 0 5p
 
 * Series voltage injection into ctrli, which is a gate only, so the voltage loop gain is the
-* whole loop gain. Four tones from f0/80 to f0/10 start once the loop has settled, and the
-* post fits each of them over the last 300 cycles, almost four periods of the lowest tone.
+* whole loop gain. Four tones an octave apart start once the loop has settled, and the post
+* fits them over the second half of the run, two and a half periods of the lowest tone.
 vinj1 ctrli inj1 dc 0 sin(0 {inject} {fbase} {tsettle})
 vinj2 inj1 inj2 dc 0 sin(0 {inject} {2 * fbase} {tsettle})
 vinj3 inj2 inj3 dc 0 sin(0 {inject} {4 * fbase} {tsettle})

@@ -3,13 +3,13 @@ piazza-sine oscillator started from a supply ramp
 .option num_threads=1
 
 .param vdd=1.8 itune=8e-6 range_h=1 f_target=0 iref=10e-6
-.param tramp=5e-6
+.param cycles=200 points=50 tramp=5e-6
 
 * expected frequency from the typical tuning law, for run length and step only
 .param fexp={690e3 * (itune / 8e-6) ** 0.55 * (range_h > 0.5 ? 1 : 0.25)}
-.csparam tstop={tramp + 300 / fexp}
-.csparam tstep={1 / (fexp * 100)}
-.csparam tavg={tramp + 280 / fexp}
+.csparam tstop={tramp + cycles / fexp}
+.csparam tstep={1 / (fexp * points)}
+.csparam tavg={tramp + (cycles - 20) / fexp}
 
 * supply and references, ramped together from rest
 vdd vdd 0 pwl(0 0 {tramp} {vdd})

@@ -27,9 +27,8 @@ SLOPE_MAX = 1.5
 STEP_MAX = math.log(4)
 
 # run lengths in cycles of the expected frequency
-SHORT_CYCLES = 150
-LONG_CYCLES = 400
-COARSE = 0.05
+SHORT_CYCLES = 100
+LONG_CYCLES = 250
 
 # settled amplitude, as the tune bench asks
 AMPLITUDE_MIN = 80e-3
@@ -132,7 +131,15 @@ def search(f_target, range_h, simulate_at):
     for run in range(RUNS):
         itune = math.exp(x)
         t, v1, v2 = simulate_at(run, itune, cycles, math.exp(expected))
-        rate = measure.frequency(t, v1)
+        try:
+            rate = measure.frequency(t, v1)
+        except measure.MeasureError as problem:
+            # a short run can end inside a dip of the start, so it is run again at full length
+            if cycles >= LONG_CYCLES or run == RUNS - 1:
+                raise
+            print(f"trim: run{run} {problem}, run again at full length", file=sys.stderr, flush=True)
+            cycles = LONG_CYCLES
+            continue
         error = rate / f_target - 1
         print(f"run{run}_itune_ua = {itune * 1e6:.6g}", flush=True)
         print(f"run{run}_cycles = {rate * (t[-1] - t[0]):.6g}", flush=True)
@@ -161,10 +168,9 @@ def search(f_target, range_h, simulate_at):
         # a short run inside the tolerance is repeated at full length where it stands
         if abs(error) <= TOLERANCE:
             expected = math.log(rate)
+            cycles = LONG_CYCLES
         else:
             x, expected = next_point(history, target)
-        if abs(error) < COARSE:
-            cycles = LONG_CYCLES
     raise RunError(f"no settled run within {TOLERANCE * 100:g} % of {f_target / 1e3:.4g} kHz after {RUNS} runs")
 
 
@@ -188,7 +194,7 @@ def main(argv):
         f_target = float(environment("F_TARGET"))
         range_h = int(float(environment("RANGE_H")))
         vdd = float(environment("VDD"))
-        points = 200 if argv[1] == "thd" else 100
+        points = 100 if argv[1] == "thd" else 50
         itune, rate, t, v1, v2 = search(f_target, range_h, transistors(vdd, f_target, range_h, points))
         print(f"itune_ua = {itune * 1e6:.6g}")
         print(f"f_khz = {rate / 1e3:.6g}")

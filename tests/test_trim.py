@@ -142,3 +142,40 @@ def test_search_recovers_from_biased_short_runs(f_target):
     itune, rate, *_ = trim.search(f_target, 1, oscillator)
     assert abs(rate / f_target - 1) <= 0.01
     assert len(oscillator.runs) <= 6
+
+
+
+def dip(t, v, end):
+    """Amplitude down to a hundredth from 40 % of the run to end, as after a collapse at the start."""
+    return LEVEL + (v - LEVEL) * np.where((t > 0.4 * t[-1]) & (t < end * t[-1]), 0.01, 1.0)
+
+
+class Dipping(Oscillator):
+    """Short runs end while the amplitude regrows, so they lose cycles; full-length runs do not."""
+
+    every = False
+
+    def __call__(self, run, itune, cycles, expected):
+        t, v1, v2 = super().__call__(run, itune, cycles, expected)
+        if self.every:
+            v1 = dip(t, v1, 0.97)
+        elif cycles < trim.LONG_CYCLES:
+            v1 = dip(t, v1, 0.9)
+        return t, v1, v2
+
+
+def test_search_runs_a_dipping_short_run_again_at_full_length():
+    oscillator = Dipping(kinked())
+    itune, rate, *_ = trim.search(200e3, 1, oscillator)
+    assert abs(rate / 200e3 - 1) <= 0.01
+    assert oscillator.runs[0][1] == trim.SHORT_CYCLES
+    assert oscillator.runs[1][1] == trim.LONG_CYCLES
+    assert oscillator.runs[1][0] == oscillator.runs[0][0]
+
+
+def test_search_gives_up_when_full_length_runs_dip_too():
+    oscillator = Dipping(kinked())
+    oscillator.every = True
+    with pytest.raises(MeasureError):
+        trim.search(200e3, 1, oscillator)
+    assert [cycles for _, cycles, _ in oscillator.runs] == [trim.SHORT_CYCLES, trim.LONG_CYCLES]
