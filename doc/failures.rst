@@ -396,3 +396,28 @@ ss_cold and ss_hot, and up to 3.66 with mismatch (ss_hot, sample 3, CI run of co
 The extraction lowers gm by about 3 % and adds 1.2 pF of plate coupling on Y and on Z, which
 moves the balance of the loop away from the VDD/2 preset, so the envelope grows while the
 integrator is held. Status: open, on the pending list, with no attempt on the extraction yet.
+
+Loop-gain reading at the bottom of range L
+------------------------------------------
+
+At ITUNE 0.5 uA in range L the agc bench read no margin at ss_cold and ss_hot in the CI run of
+commit ffa3db9, because the loop gain did not cross unity between its tones. From the VDD/2
+preset the integrator at ss_cold fell to 0.80 V and reached its balance near 0.835 V only after
+about 8 ms, which is where the tones began and the fit started, so the lowest tones were read on
+a drifting loop (-2.5 dB at f0/80, where the settled loop reads 0 dB). Fix in the bench: in
+range L the tones start after 400 cycles of the expected frequency, begin an octave lower at
+f0/160 and run to 1000 cycles. The same corners then read 95.2 degrees at ss_cold (crossover
+472 Hz), 90.3 at tt and 82.2 at ff_hot (signoff sim of commit e8491f7, extracted core and bank).
+
+Amplitude dip at the bottom of range H
+--------------------------------------
+
+The thd trim at ss_cold refused its record in the CI run of commit ffa3db9. At ITUNE 0.84 uA in
+range H (150 kHz) the preset lies 6 mV on the damping side of the balance (0.849 V), so the
+envelope falls from 95 to 37 mV while the integrator is held. On release CTRLO steps up a
+further 9 mV, because the top and bottom holds still carry the peaks of the first ring, and V1
+falls to 3.5 mV before the integrator brings it back. V1 reaches 90 % of its final 92.4 mV
+after about 120 cycles. The trim's short run ended in the regrowth, where its cycles cannot be
+counted. Fix in the bench: a short run whose cycles cannot be counted is run again at full
+length, and the thd row at ss_cold reads 0.646 % (signoff sim of commit e8491f7). The dip
+itself belongs to the start-up of the amplitude loop and stays on the pending list.
