@@ -83,10 +83,13 @@ xbotsw bottom_switch RANGE VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.
 xagc IAGC IAGC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=8 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eight units of IAGC/8
 xagcn agc_sink IAGC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xagcnd agc_sink agc_sink VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ IAGC/4
+* The scale_p diode runs at IAGC/8 in eight units. At one unit it took about 25 us to pull
+* its l=8 gates down after the supply ramp, and the error amplifier was still starved when the
+* states were released. Now it settles within about 5 us of the ramp.
 xscalep scale_n IAGC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xscalend scale_n scale_n VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ IAGC/8
-xscalen scale_p scale_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ IAGC/64
-xscalepd scale_p scale_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xscalen scale_p scale_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ IAGC/8
+xscalepd scale_p scale_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 mult=8 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ IAGC/64 a unit
 
 * droop, about IAGC/300 on each hold
 * A droop of 3 to 4 mv a cycle lets the holds follow the loop's own amplitude swings. At
@@ -233,16 +236,17 @@ xholdy Y hold kick VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=
 xholdz Z hold X VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xholdr VREF hold X VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bypasses the 7 us reference filter
 
-* integrator hold, about 17 us at ITUNE 8 uA
-* The side nodes settle slowly while the held integrator capacitor loads side2, and a
-* release before they settle kicks CTRLO by 10 to 15 mv. The hold runs on the smaller of
-* IDET/16 and IAGC/32, so it scales with that time constant. It stays short at ITUNE 32 uA,
-* where the preset lies 6 mv off the balance and the envelope grows while it is held.
+* integrator hold, about 4 us at ITUNE 8 uA
+* The hold lets side2 settle under the held integrator capacitor after the detectors find the
+* peaks, so the release does not kick CTRLO. The envelope runs open loop meanwhile and grows
+* about 1 % a cycle for every millivolt between the preset and the balance. A 17 us hold let the
+* extracted core overshoot 1.4 at tt and up to 3.7 with mismatch. The hold runs on the smaller
+* of IDET/16 and IAGC/32, so it scales with the side2 time constant.
 xtim2src timer2_mid IDET VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ about IDET/16
 xtim2tune timer2_source IAGC timer2_mid VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ about IAGC/32, in series
 xtim2en timer2 hold timer2_source VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ counts from the end of the first hold
-xtim2cap timer2 VSS sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2 $ 0.6 pf
-xtim2capl timer2 timer2_switch sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2 $ 0.6 pf more in range L, where the integrator capacitor is twice as large
+xtim2cap timer2 VSS sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9 $ 0.2 pf
+xtim2capl timer2 timer2_switch sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9 $ 0.2 pf more in range L, where the integrator capacitor is twice as large
 xtim2sw timer2_switch range_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtim2ap timer2_n timer2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtim2an timer2_n timer2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -254,20 +258,22 @@ xhold2n hold2 release2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=
 * Opened together with the divider, it let CTRLO follow the preset node down by 2 mv.
 xholdc CTRLO timer2_n preset VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* integrator preset, VDD/2 like tap18
+* integrator preset, 4.5 mv above VDD/2
 * The main divider is too weak to charge the integrator in time, so a stiff one draws
-* 19 ua for the length of the hold.
-xpresetp preset_top release2 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide enough to match the nfet below, so the preset sits at VDD/2 within a millivolt
-xpresett preset_top preset VSS sky130_fd_pr__res_high_po_0p35 l=50
+* 19 ua for the length of the hold. Its top resistor is 1 % short, because the balance of the
+* extracted core at ITUNE 8 uA sits 4 mv above VDD/2 at tt and 7 to 9 mv above it at ss_hot.
+xpresetp preset_top release2 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide enough to match the nfet below within a millivolt
+xpresett preset_top preset VSS sky130_fd_pr__res_high_po_0p35 l=49.5
 xpresetb preset preset_bottom VSS sky130_fd_pr__res_high_po_0p35 l=50
 xpresetn preset_bottom hold2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * start offset
-* Y is held 0.09 v above X, so the oscillator starts from about its final amplitude and the
-* loop has no growth to catch. 1.5 ua of IDET through 60 kohm, both gated by the hold.
+* Y is held 0.07 v above X, so the oscillator starts a little below its final amplitude and
+* the loop brings it up. At 0.09 v the first cycle reached 1.2 to 1.5 times the final amplitude
+* at ss_hot with mismatch. 1.5 ua of IDET through 47 kohm, both gated by the hold.
 xkicksrc kick_source IDET VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one IDET unit
 xkicksw kick release kick_source VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkickr kick X VSS sky130_fd_pr__res_high_po_0p35 l=64 $ 60 kohm
+xkickr kick X VSS sky130_fd_pr__res_high_po_0p35 l=50 $ 47 kohm
 
 * wire loads
 cwctrl CTRLO VSS 10f $ wire load
