@@ -258,22 +258,25 @@ xhold2n hold2 release2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=
 * Opened together with the divider, it let CTRLO follow the preset node down by 2 mv.
 xholdc CTRLO timer2_n preset VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* integrator preset, 4.5 mv above VDD/2
+* integrator preset, 6.5 mv above VDD/2
 * The main divider is too weak to charge the integrator in time, so a stiff one draws
-* 19 ua for the length of the hold. Its top resistor is 1 % short, because the balance of the
+* 19 ua for the length of the hold. Its top resistor is 1.4 % short, because the balance of the
 * extracted core at ITUNE 8 uA sits 4 mv above VDD/2 at tt and 7 to 9 mv above it at ss_hot.
+* Narrow 0p35 resistors spread the preset by 3 mv (one sigma) with mismatch, which alone grows
+* the envelope about 3 % a cycle while CTRLO is held.
 xpresetp preset_top release2 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide enough to match the nfet below within a millivolt
-xpresett preset_top preset VSS sky130_fd_pr__res_high_po_0p35 l=49.5
-xpresetb preset preset_bottom VSS sky130_fd_pr__res_high_po_0p35 l=50
+xpresett preset_top preset VSS sky130_fd_pr__res_high_po_1p41 l=198.5 $ 47 kohm less 1.4 %
+xpresetb preset preset_bottom VSS sky130_fd_pr__res_high_po_1p41 l=201.4 $ 47 kohm, wide for a 0.8 mv spread of the preset
 xpresetn preset_bottom hold2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * start offset
-* Y is held 0.07 v above X, so the oscillator starts a little below its final amplitude and
+* Y is held 0.05 v above X, so the oscillator starts at about 0.7 of its final amplitude and
 * the loop brings it up. At 0.09 v the first cycle reached 1.2 to 1.5 times the final amplitude
-* at ss_hot with mismatch. 1.5 ua of IDET through 47 kohm, both gated by the hold.
+* at ss_hot with mismatch, where the loop settles as low as 78 mv. 1.5 ua of IDET through
+* 34 kohm, both gated by the hold.
 xkicksrc kick_source IDET VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one IDET unit
 xkicksw kick release kick_source VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkickr kick X VSS sky130_fd_pr__res_high_po_0p35 l=50 $ 47 kohm
+xkickr kick X VSS sky130_fd_pr__res_high_po_0p35 l=36 $ 34 kohm
 
 * wire loads
 cwctrl CTRLO VSS 10f $ wire load
