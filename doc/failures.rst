@@ -391,8 +391,39 @@ Start-up overshoot on the extracted core
 ----------------------------------------
 
 On the schematic the start stays within 1.07 of the final amplitude at every corner (ITUNE
-8 uA, range H). With the core and the bank from their extraction it reaches 1.31 to 1.70 at tt,
-ss_cold and ss_hot, and up to 3.66 with mismatch (ss_hot, sample 3, CI run of commit ffa3db9).
-The extraction lowers gm by about 3 % and adds 1.2 pF of plate coupling on Y and on Z, which
-moves the balance of the loop away from the VDD/2 preset, so the envelope grows while the
-integrator is held. Status: open, on the pending list, with no attempt on the extraction yet.
+8 uA, range H). With the core and the bank from their extraction it reached 1.41 at tt, 1.31 at
+ss_cold and 1.70 at ss_hot, and up to 3.66 with mismatch (ss_hot, sample 3, CI run of commit
+ffa3db9). The extraction lowers gm by about 3 % and adds 1.2 pF of plate coupling on Y and on Z,
+which moves the balance of CTRLO 4 mV above VDD/2 at tt and 7 to 9 mV above it at ss_hot. The
+envelope grows about 1 % a cycle for every millivolt between the held CTRLO and the balance, and
+the integrator hold kept CTRLO at its preset for 11 to 13 cycles after the states were released.
+The worst seed also settles at 78 mV, so a start near 100 mV already read 1.2 to 1.5.
+
+Four changes were run before the fix, on records of 100 to 120 cycles (tt and ss_hot, samples 1
+and 3). Releasing CTRLO together with the states gave 1.41 at tt and 2.60 at ss_hot, sample 3,
+because CTRLO stepped 8 to 10 mV toward IBT at the release. Probing showed that scale_p, one
+diode at IAGC/64 against the l=8 gates of every tail and droop, took 25 us to settle after the
+supply ramp, so the error amplifier was still starved at the release. With scale_p fixed and the
+bottom hold tied to tap4 during the first hold, the release still stepped CTRLO 8 mV down (2.01
+at tt), because side2 carries the power-up charge of the 12 pF held on it and sat 13 mV above
+its level. Moving the held bottom plate to side1 only moved that charge to side1 (2.47 at tt).
+Integrator copies of four units on side loads of 48 left the final amplitude of the worst seed
+at 78.6 mV and its overshoot at 1.74. These were dropped.
+
+Fix: the scale_p diode runs at IAGC/8 in eight units and settles within the first hold, so the
+integrator hold is cut from 17 to about 4 us at ITUNE 8 uA (0.2 pF timer). The preset divider
+uses wide resistors (its narrow ones spread the preset by 3 mV, one sigma) and sits 6.5 mV above
+VDD/2, and Y starts 0.05 V above X instead of 0.09 V, so the oscillator starts near 0.7 of its
+final amplitude. The first step (4 us hold, preset 4.5 mV up, 0.07 V start, narrow resistors)
+read 1.02, 1.00 and 1.16 at tt, ss_cold and ss_hot and up to 1.46, 1.54 and 1.77 with
+mismatch (sample 3 each). The fix reads:
+
+========  =======  ====================  ==============
+Corner    Nominal  Three seeds, largest  Settle, cycles
+========  =======  ====================  ==============
+tt        1.001    1.034                 18.1 to 32.0
+ss_cold   1.000    1.000                 13.8 to 34.1
+ss_hot    1.045    1.203 (sample 3)      21.5 to 35.6
+ff_cold   1.000    1.002                 34.3 to 42.0
+ff_hot    1.000    1.000                 40.5 to 45.5
+========  =======  ====================  ==============
