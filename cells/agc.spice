@@ -158,8 +158,10 @@ xint2c pump tap12 int2_drain VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=
 * cascode left the integrator copies no headroom at ss, 0 c.
 xpumpa pump pump VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 um2, so the mirror settles within the holds at nanoamps
 xpumpc CTRLO pump VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ l=4 keeps the Vds error small
-xintcap CTRLO side2 sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6 $ 6 pf, bottom plate on the zero diode
-xintcapl CTRLO integ_switch sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6 $ 6 pf more in range L
+* The range H capacitor is 9 pf, which lowers the integral zero. At 6 pf the loop kept 41.9 degrees
+* at ITUNE 32 ua at ff_cold on the extracted core and 47.0 at 9 pf. Range L keeps 12 pf in all.
+xintcap CTRLO side2 sky130_fd_pr__cap_mim_m3_1 w=66.9 l=66.9 $ 9 pf, bottom plate on the zero diode
+xintcapl CTRLO integ_switch sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6 $ 3 pf more in range L
 xintsw integ_switch integ_gate side2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, little charge into side2 when it opens
 * The range L capacitor also joins side2 during the power-up hold, so in range H its floating
 * plate keeps nearly the charge of the working capacitor. Left at its power-up level, the plate
@@ -246,7 +248,7 @@ xtim2src timer2_mid IDET VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.15 a
 xtim2tune timer2_source IAGC timer2_mid VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ about IAGC/32, in series
 xtim2en timer2 hold timer2_source VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ counts from the end of the first hold
 xtim2cap timer2 VSS sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9 $ 0.2 pf
-xtim2capl timer2 timer2_switch sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9 $ 0.2 pf more in range L, where the integrator capacitor is twice as large
+xtim2capl timer2 timer2_switch sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9 $ 0.2 pf more in range L, where the integrator capacitor is larger
 xtim2sw timer2_switch range_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtim2ap timer2_n timer2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtim2an timer2_n timer2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -258,14 +260,14 @@ xhold2n hold2 release2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=
 * Opened together with the divider, it let CTRLO follow the preset node down by 2 mv.
 xholdc CTRLO timer2_n preset VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* integrator preset, 6.5 mv above VDD/2
+* integrator preset, 8.5 mv above VDD/2
 * The main divider is too weak to charge the integrator in time, so a stiff one draws
-* 19 ua for the length of the hold. Its top resistor is 1.4 % short, because the balance of the
+* 19 ua for the length of the hold. Its top resistor is 1.9 % short, because the balance of the
 * extracted core at ITUNE 8 uA sits 4 mv above VDD/2 at tt and 7 to 9 mv above it at ss_hot.
 * Narrow 0p35 resistors spread the preset by 3 mv (one sigma) with mismatch, which alone grows
 * the envelope about 3 % a cycle while CTRLO is held.
 xpresetp preset_top release2 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide enough to match the nfet below within a millivolt
-xpresett preset_top preset VSS sky130_fd_pr__res_high_po_1p41 l=198.5 $ 47 kohm less 1.4 %
+xpresett preset_top preset VSS sky130_fd_pr__res_high_po_1p41 l=197.6 $ 47 kohm less 1.9 %
 xpresetb preset preset_bottom VSS sky130_fd_pr__res_high_po_1p41 l=201.4 $ 47 kohm, wide for a 0.8 mv spread of the preset
 xpresetn preset_bottom hold2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
