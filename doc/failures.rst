@@ -412,18 +412,45 @@ at 78.6 mV and its overshoot at 1.74. These were dropped.
 
 Fix: the scale_p diode runs at IAGC/8 in eight units and settles within the first hold, so the
 integrator hold is cut from 17 to about 4 us at ITUNE 8 uA (0.2 pF timer). The preset divider
-uses wide resistors (its narrow ones spread the preset by 3 mV, one sigma) and sits 6.5 mV above
+uses wide resistors (its narrow ones spread the preset by 3 mV, one sigma) and sits 8.5 mV above
 VDD/2, and Y starts 0.05 V above X instead of 0.09 V, so the oscillator starts near 0.7 of its
 final amplitude. The first step (4 us hold, preset 4.5 mV up, 0.07 V start, narrow resistors)
 read 1.02, 1.00 and 1.16 at tt, ss_cold and ss_hot and up to 1.46, 1.54 and 1.77 with
-mismatch (sample 3 each). The fix reads:
+mismatch (sample 3 each). The second (wide resistors, preset 6.5 mV up, 0.05 V start) read at
+most 1.20 over the five corners and three seeds (ss_hot, sample 3). The 9 pF range H integrator
+capacitor of the next entry slows the catch-up after the hold and took that seed to 1.35, and
+2 mV more on the preset brought it back. The fix reads:
 
 ========  =======  ====================  ==============
 Corner    Nominal  Three seeds, largest  Settle, cycles
 ========  =======  ====================  ==============
-tt        1.001    1.034                 18.1 to 32.0
-ss_cold   1.000    1.000                 13.8 to 34.1
-ss_hot    1.045    1.203 (sample 3)      21.5 to 35.6
-ff_cold   1.000    1.002                 34.3 to 42.0
-ff_hot    1.000    1.000                 40.5 to 45.5
+tt        1.000    1.005                 21.3 to 42.4
+ss_cold   1.000    1.000                 19.3 to 47.2
+ss_hot    1.034    1.212 (sample 3)      22.4 to 43.4
+ff_cold   1.000    1.000                 45.9 to 58.3
+ff_hot    1.000    1.000                 55.2 to 64.7
 ========  =======  ====================  ==============
+
+Amplitude loop margin at ITUNE 32 uA on the extracted core
+----------------------------------------------------------
+
+With the core and the bank from their extraction, the loop kept 41.9 degrees at ff_cold and
+52.1 at ff_hot (range H, CI run of commit ffa3db9), with the crossover near 92 and 73 kHz. The
+crossover is set by the proportional path and stays put, while the integral zero follows the
+side load's gm and rises with ITUNE. The range H integrator capacitor is now 9 pF instead of
+6 pF, which lowers that zero by a third, and the range L capacitor that joins it is 3 pF, so range
+L keeps 12 pF. The margin reads:
+
+========  ===========  =====================  ==================
+Corner    6 pF, deg    9 pF, deg              Crossover, kHz
+========  ===========  =====================  ==================
+tt        56.5         61.2                   73.9
+ss_cold   86.1         91.2                   58.5
+ss_hot    62.7         67.5                   52.0
+ff_cold   41.9         47.0                   91.1
+ff_hot    52.1         57.3                   72.5
+========  ===========  =====================  ==================
+
+The 6 pF column is from the CI run of commit ffa3db9. The slower integrator costs start-up
+margin at ITUNE 8 uA (see the entry above) and lengthens the settling there by about 20 cycles
+at the fast corners.
