@@ -431,6 +431,12 @@ ff_cold   1.000    1.000                 45.9 to 58.3
 ff_hot    1.000    1.000                 55.2 to 64.7
 ========  =======  ====================  ==============
 
+The raised preset works against the low end of range H. At ITUNE 0.84 uA and ss_cold (150 kHz,
+the thd trim point) the balance sits about 6 mV below VDD/2, so the envelope decays while CTRLO
+is held. V1 falls from 61 to 23 mV during the hold and reaches 90 % of its final amplitude after
+129 cycles, against about 110 before the change (98 with the 6 pF capacitor and the 6.5 mV
+preset). No row covers this point. Status: open.
+
 Amplitude loop margin at ITUNE 32 uA on the extracted core
 ----------------------------------------------------------
 
