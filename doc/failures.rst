@@ -391,11 +391,75 @@ Start-up overshoot on the extracted core
 ----------------------------------------
 
 On the schematic the start stays within 1.07 of the final amplitude at every corner (ITUNE
-8 uA, range H). With the core and the bank from their extraction it reaches 1.31 to 1.70 at tt,
-ss_cold and ss_hot, and up to 3.66 with mismatch (ss_hot, sample 3, CI run of commit ffa3db9).
-The extraction lowers gm by about 3 % and adds 1.2 pF of plate coupling on Y and on Z, which
-moves the balance of the loop away from the VDD/2 preset, so the envelope grows while the
-integrator is held. Status: open, on the pending list, with no attempt on the extraction yet.
+8 uA, range H). With the core and the bank from their extraction it reached 1.41 at tt, 1.31 at
+ss_cold and 1.70 at ss_hot, and up to 3.66 with mismatch (ss_hot, sample 3, CI run of commit
+ffa3db9). The extraction lowers gm by about 3 % and adds 1.2 pF of plate coupling on Y and on Z,
+which moves the balance of CTRLO 4 mV above VDD/2 at tt and 7 to 9 mV above it at ss_hot. The
+envelope grows about 1 % a cycle for every millivolt between the held CTRLO and the balance, and
+the integrator hold kept CTRLO at its preset for 11 to 13 cycles after the states were released.
+The worst seed also settles at 78 mV, so a start near 100 mV already read 1.2 to 1.5.
+
+Four changes were run before the fix, on records of 100 to 120 cycles (tt and ss_hot, samples 1
+and 3). Releasing CTRLO together with the states gave 1.41 at tt and 2.60 at ss_hot, sample 3,
+because CTRLO stepped 8 to 10 mV toward IBT at the release. Probing showed that scale_p, one
+diode at IAGC/64 against the l=8 gates of every tail and droop, took 25 us to settle after the
+supply ramp, so the error amplifier was still starved at the release. With scale_p fixed and the
+bottom hold tied to tap4 during the first hold, the release still stepped CTRLO 8 mV down (2.01
+at tt), because side2 carries the power-up charge of the 12 pF held on it and sat 13 mV above
+its level. Moving the held bottom plate to side1 only moved that charge to side1 (2.47 at tt).
+Integrator copies of four units on side loads of 48 left the final amplitude of the worst seed
+at 78.6 mV and its overshoot at 1.74. These were dropped.
+
+Fix: the scale_p diode runs at IAGC/8 in eight units and settles within the first hold, so the
+integrator hold is cut from 17 to about 4 us at ITUNE 8 uA (0.2 pF timer). The preset divider
+uses wide resistors (its narrow ones spread the preset by 3 mV, one sigma) and sits 8.5 mV above
+VDD/2, and Y starts 0.05 V above X instead of 0.09 V, so the oscillator starts near 0.7 of its
+final amplitude. The first step (4 us hold, preset 4.5 mV up, 0.07 V start, narrow resistors)
+read 1.02, 1.00 and 1.16 at tt, ss_cold and ss_hot and up to 1.46, 1.54 and 1.77 with
+mismatch (sample 3 each). The second (wide resistors, preset 6.5 mV up, 0.05 V start) read at
+most 1.20 over the five corners and three seeds (ss_hot, sample 3). The 9 pF range H integrator
+capacitor of the next entry slows the catch-up after the hold and took that seed to 1.35, and
+2 mV more on the preset brought it back. The fix reads:
+
+========  =======  ====================  ==============
+Corner    Nominal  Three seeds, largest  Settle, cycles
+========  =======  ====================  ==============
+tt        1.000    1.005                 21.3 to 42.4
+ss_cold   1.000    1.000                 19.3 to 47.2
+ss_hot    1.034    1.212 (sample 3)      22.4 to 43.4
+ff_cold   1.000    1.000                 45.9 to 58.3
+ff_hot    1.000    1.000                 55.2 to 64.7
+========  =======  ====================  ==============
+
+The raised preset works against the low end of range H. At ITUNE 0.84 uA and ss_cold (150 kHz,
+the thd trim point) the balance sits about 6 mV below VDD/2, so the envelope decays while CTRLO
+is held. V1 falls from 61 to 23 mV during the hold and reaches 90 % of its final amplitude after
+129 cycles, against about 110 before the change (98 with the 6 pF capacitor and the 6.5 mV
+preset). No row covers this point. Status: open.
+
+Amplitude loop margin at ITUNE 32 uA on the extracted core
+----------------------------------------------------------
+
+With the core and the bank from their extraction, the loop kept 41.9 degrees at ff_cold and
+52.1 at ff_hot (range H, CI run of commit ffa3db9), with the crossover near 92 and 73 kHz. The
+crossover is set by the proportional path and stays put, while the integral zero follows the
+side load's gm and rises with ITUNE. The range H integrator capacitor is now 9 pF instead of
+6 pF, which lowers that zero by a third, and the range L capacitor that joins it is 3 pF, so range
+L keeps 12 pF. The margin reads:
+
+========  ===========  =====================  ==================
+Corner    6 pF, deg    9 pF, deg              Crossover, kHz
+========  ===========  =====================  ==================
+tt        56.5         61.2                   73.9
+ss_cold   86.1         91.2                   58.5
+ss_hot    62.7         67.5                   52.0
+ff_cold   41.9         47.0                   91.1
+ff_hot    52.1         57.3                   72.5
+========  ===========  =====================  ==================
+
+The 6 pF column is from the CI run of commit ffa3db9. The slower integrator costs start-up
+margin at ITUNE 8 uA (see the entry above) and lengthens the settling there by about 20 cycles
+at the fast corners.
 
 Loop-gain reading at the bottom of range L
 ------------------------------------------
@@ -420,4 +484,6 @@ falls to 3.5 mV before the integrator brings it back. V1 reaches 90 % of its fin
 after about 120 cycles. The trim's short run ended in the regrowth, where its cycles cannot be
 counted. Fix in the bench: a short run whose cycles cannot be counted is run again at full
 length, and the thd row at ss_cold reads 0.646 % (signoff sim of commit e8491f7). The dip
-itself belongs to the start-up of the amplitude loop and stays on the pending list.
+itself belongs to the start-up of the amplitude loop. The preset raised for the extracted
+balance at ITUNE 8 uA deepens it (see the start-up overshoot above), and it stays on the pending
+list.
