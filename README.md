@@ -51,49 +51,50 @@ amplitude pair (negative conductance on Y) and an equal loss pair.
 
 ## Results
 
-The figures below come from the CI run on a clean clone of commit ffa3db9 on 2026-12-25
+The figures below come from the CI run on a clean clone of commit 0fe22f0 on 2026-12-25
 (`bash .ci/run`, `signoff run signoff/piazza_sine.toml`). That run simulates the drawn core and
 capacitor bank from their extraction and the other blocks (bias, references, amplitude loop,
 buffers) from their schematics, at the five corners of the limits (tt; ss at 1.71 V, 0 and
-85 C; ff at 1.89 V, 0 and 85 C), with three fixed mismatch seeds on the rows that sample. The
-schematic figures of the same commit are in the issue's closing note. The run ended SIGNOFF
-FAIL: the thd trim refused its record at ss_cold and the agc bench read no margin at ITUNE
-0.5 uA in range L at ss_cold and ss_hot.
+85 C; ff at 1.89 V, 0 and 85 C), with three fixed mismatch seeds on the rows that sample. It
+ended SIGNOFF FAIL on one run: at ITUNE 0.5 uA in range H at ss_cold V1 was still rising at the
+end of the 250-cycle tune record (2.25 % over the measured cycles). The tune bench runs 400
+cycles again since commit ce0dfaf, and range_h_low below quotes `signoff sim` of that commit at
+the five corners for that point. The schematic figures are in the issue's closing note.
 
 | Row | Limit | Least to greatest | Worst (where) | Status |
 |---|---|---|---|---|
-| function_tt | at least 80 and at most 100 deg | 90.11 to 90.11 | 90.11 (tt) | met |
+| function_tt | at least 80 and at most 100 deg | 90.1 to 90.1 | 90.1 (tt) | met |
 | function | at least 80 and at most 100 deg | 89.65 to 90.59 | 90.59 (ff cold) | met |
-| range_l_low | at most 50 kHz | 27.33 to 44.77 | 44.77 (ff cold, 0.5 uA L) | met |
-| range_l_high | at least 200 kHz | 308.2 to 448.8 | 308.2 (ss hot, 32 uA L) | met |
-| range_h_low | at most 200 kHz | 102.6 to 165.6 | 165.6 (ff cold, 0.5 uA H) | met |
-| range_h_high | at least 800 kHz | 1154 to 1649 | 1154 (ss hot, 32 uA H) | met |
-| phase | at most 2 deg | 0.3695 to 1.399 | 1.399 (tt, sample 2) | met |
-| ratio | at least 0.8 and at most 1.25  | 0.9299 to 1.053 | 0.9299 (ff cold) | met |
-| amplitude | at least 80 and at most 120 mV | 94.97 to 105.4 | 105.4 (ff cold) | met |
-| thd | at most 1.5 % | 0.58 to 0.65 at four corners | refused at ss cold | missed, pending |
-| thd_stretch | at most 0.5 % | | | no figure |
-| startup | at most 100 cycles | 5.239 to 49.31 | 49.31 (ff cold, sample 2) | met |
-| loop_pm | at least 45 deg | 62.49 to 74.48 | 62.49 (ss hot, sample 2) | met |
+| range_l_low | at most 50 kHz | 27.31 to 44.71 | 44.71 (ff cold, 0.5 uA L) | met |
+| range_l_high | at least 200 kHz | 308 to 448.1 | 308 (ss hot, 32 uA L) | met |
+| range_h_low | at most 200 kHz | 102.5 to 165.4 | 165.4 (ff cold, 0.5 uA H) | met |
+| range_h_high | at least 800 kHz | 1154 to 1647 | 1154 (ss hot, 32 uA H) | met |
+| phase | at most 2 deg | 0.3686 to 1.395 | 1.395 (tt, sample 2) | met |
+| ratio | at least 0.8 and at most 1.25 | 0.9296 to 1.053 | 0.9296 (ff cold) | met |
+| amplitude | at least 80 and at most 120 mV | 94.84 to 105.4 | 105.4 (ff cold) | met |
+| thd | at most 1.5 % | 0.5733 to 0.6509 | 0.6509 (ff hot) | met |
+| thd_stretch | at most 0.5 % | 0.5733 to 0.6509 | 0.6509 (ff hot) | missed (stretch) |
+| startup | at most 100 cycles | 6.614 to 63.21 | 63.21 (ff hot, sample 1) | met |
+| loop_pm | at least 45 deg | 67.04 to 80.14 | 67.04 (ss hot, sample 2) | met |
 | vcm_pm | at least 60 deg | 74.7 to 77.02 | 74.7 (ff cold) | met |
-| supply | at most 750 uA | 334.3 to 334.3 | 334.3 (tt, 32 uA H) | met |
+| supply | at most 750 uA | 334.5 to 334.5 | 334.5 (tt, 32 uA H) | met |
 | model_freq | at most 5 % | | | pending, no figure |
 | noise_stretch | at most -110 dBc/Hz | | | not measured (stretch) |
-| overshoot | at most 1.3  | 1 to 3.26 | 3.26 (tt, sample 3) | missed, pending |
-| settle | at most 100 cycles | 42.35 to 51.42 | 51.42 (tt, sample 1) | met |
-| buffer_room | at least 50 mV | 60.95 to 131.9 | 60.95 (ss hot) | met |
-| amplitude_l_low | at least 80 and at most 120 mV | 88.65 to 101.8 | 88.65 (ss hot, 0.5 uA L) | met |
-| amplitude_h_high | at least 80 and at most 120 mV | 98.76 to 112.3 | 112.3 (ff hot, 32 uA H) | met |
-| startup_l_low | at most 100 cycles | 2.262 to 2.502 | 2.502 (ff cold, 0.5 uA L) | met |
-| startup_h_high | at most 100 cycles | 18.81 to 41.74 | 41.74 (ss cold, 32 uA H) | met |
-| overshoot_l_low | at most 1.3  | 1 to 1.266 | 1.266 (ss hot, 0.5 uA L) | met |
-| overshoot_h_high | at most 1.3  | 1 to 2.01 | 2.01 (ff cold, 32 uA H) | missed, pending |
-| settle_l_low | at most 100 cycles | 54.83 to 77.49 | 77.49 (ss cold, 0.5 uA L) | met |
-| settle_h_high | at most 100 cycles | 21.7 to 41.74 | 41.74 (ss cold, 32 uA H) | met |
-| loop_pm_l_low | at least 45 deg | | | pending, no figure |
-| loop_pm_h_high | at least 45 deg | 41.89 to 86.09 | 41.89 (ff cold, 32 uA H) | missed, pending |
-| recover | at most 100 cycles | 26.1 to 41.43 | 41.43 (ss cold) | met |
-| quad_thd | at most 1.5 % | 0.3481 to 1.114 | 1.114 (ff hot) | met |
+| overshoot | at most 1.3 | 1 to 1.005 | 1.005 (tt, sample 3) | met |
+| settle | at most 100 cycles | 21.41 to 42.35 | 42.35 (tt, sample 1) | met |
+| buffer_room | at least 50 mV | 60.89 to 132 | 60.89 (ss hot) | met |
+| amplitude_l_low | at least 80 and at most 120 mV | 87.76 to 101.7 | 87.76 (ss hot, 0.5 uA L) | met |
+| amplitude_h_high | at least 80 and at most 120 mV | 98.64 to 112.4 | 112.4 (ff hot, 32 uA H) | met |
+| startup_l_low | at most 100 cycles | 53.94 to 78 | 78 (ss cold, 0.5 uA L) | met |
+| startup_h_high | at most 100 cycles | 27.69 to 66.84 | 66.84 (ss cold, 32 uA H) | met |
+| overshoot_l_low | at most 1.3 | 1 to 1.003 | 1.003 (ss hot, 0.5 uA L) | met |
+| overshoot_h_high | at most 1.3 | 1 to 1 | 1 (ss cold, 32 uA H) | met |
+| settle_l_low | at most 100 cycles | 53.94 to 78 | 78 (ss cold, 0.5 uA L) | met |
+| settle_h_high | at most 100 cycles | 27.69 to 66.84 | 66.84 (ss cold, 32 uA H) | met |
+| loop_pm_l_low | at least 45 deg | 82.19 to 95.22 | 82.19 (ff hot, 0.5 uA L) | met |
+| loop_pm_h_high | at least 45 deg | 47.47 to 91.77 | 47.47 (ff cold, 32 uA H) | met |
+| recover | at most 100 cycles | 34.55 to 47.56 | 47.56 (ss hot) | met |
+| quad_thd | at most 1.5 % | 0.3435 to 1.107 | 1.107 (ff hot) | met |
 
 Both drawn cells pass DRC (KLayout deck and Magic), LVS and extraction in their own
 configurations, with their rows met at the five corners: gm times Rx of the core at ITUNE 8 uA
@@ -120,10 +121,10 @@ beside the X pocket, which keeps copy_n at 34 fF and copy_p at 30 fF.
 
 The plot is written by `make osc` (tt, ITUNE 8 uA, range H, with the core and the bank from
 their extraction) and copied to `doc/osc_tt.png`. The power-up hold keeps V1 and V2 at their
-preset levels for about 20 us, after which the oscillation starts near its final amplitude. On
-the extraction V2 overshoots its final amplitude 1.41 times, over the 1.3 of the overshoot row,
-which is on the pending list. `make osc` does not fail on a missed row, because that is the
-sign-off's verdict, but it fails if the record is missing or broken.
+preset levels for about 20 us. The oscillation then starts at about 0.7 of its final amplitude,
+and the amplitude loop brings V1 to 90 % of its final 100.1 mV 40 cycles after the start of the
+supply ramp, with no overshoot (1.00). `make osc` does not fail on a missed row, because that is
+the sign-off's verdict, but it fails if the record is missing or broken.
 
 ### Block benches
 
@@ -139,23 +140,25 @@ and ss_cold). The ss_cold detector reference is VDD/18 at 1.71 V, 95 mV.
 
 ### Run time
 
-The CI run on a clean clone of commit ffa3db9 (8 cores, empty HOME) started at 14:08 UTC and
-took 61 minutes of wall time and ended SIGNOFF FAIL, so it misses the budget of 30 minutes. The
-power-up holds of the amplitude loop made every start-up bench begin with a supply ramp and
-hold, and the extracted core and bank add nodes, so a run now costs 2 to 4 times what it did in
-the first cut. CPU time per bench, estimated from the file times of each run folder of that run
-(runs still going at 15:03 are left out):
+The CI run on a clean clone of commit 0fe22f0 (8 cores, empty HOME) took 1383 s, 23 minutes of
+wall time, against a budget of 30. The start-up benches run 200 cycles of the expected
+frequency at 50 points a cycle, the trim search runs 100-cycle steps and a 250-cycle final run,
+and the agc bench starts its tones after 150 cycles in range H. CPU time per bench, estimated
+from the file times of each run folder of that run:
 
 | Bench | Runs | CPU min in all | CPU min a run |
 |---|---|---|---|
-| agc | 25 | 113.0 | 4.52 |
-| osc | 30 | 68.3 | 2.28 |
-| quad | 20 | 108.6 | 5.43 |
-| rangeswitch | 5 | 0.1 | 0.03 |
-| thd | 5 | 31.0 | 6.20 |
-| tune | 20 | 57.4 | 2.87 |
+| agc | 25 | 48.3 | 1.93 |
+| osc | 30 | 22.1 | 0.74 |
+| quad | 20 | 39.7 | 1.98 |
+| rangeswitch | 5 | 15.6 | 3.11 |
+| thd | 5 | 17.0 | 3.40 |
+| tune | 20 | 16.6 | 0.83 |
 | vcm | 5 | 0.2 | 0.03 |
-| total | 110 | 379 | |
+| total | 110 | 159 | |
+
+The tune bench went back from 250 to 400 cycles after that run, which adds about 10 CPU
+minutes.
 
 ## Running it
 
@@ -203,8 +206,9 @@ crossings recorded in `doc/crossings.rst`. Neither is part of CI.
   VSS and nothing else drives its plate.
 - The output buffers carry 25 uA each and put V1 near 0.29 V.
 - The amplitude loop starts from a power-up hold. While the supply and the reference currents
-  settle, Z and VREF are tied to X and Y sits 0.09 V above it, and the loop's integrator is then
-  held at its VDD/2 preset while the detectors find the peaks, so the start is caught by the loop
-  and not by clipping. The agc block has the ports Y, Z, X and VREF for this.
+  settle, Z and VREF are tied to X and Y sits 0.05 V above it, and the loop's integrator is then
+  held for about 4 us at a preset 8.5 mV above VDD/2, near the balance of the extracted core, so
+  the start is caught by the loop and not by clipping. The agc block has the ports Y, Z, X and
+  VREF for this.
 - The high conveyor slice runs in moderate inversion with its p side 8 times the n side in W/L
   and its bias raised to half the overflow, which cut HD2 of V1 near 800 kHz from 2.4 to 0.6 %.
