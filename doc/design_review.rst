@@ -6,12 +6,10 @@ plan, and were asked to break it with concrete cases. A second review of the pla
 cases C1 to C4. The first cut was then reviewed as built, which gave F1 to F10. The table keeps
 each finding, the fix carried by the design, and the run that covers it with its result so far.
 
-The F rows quote ``signoff sim`` runs of commit 2b0c65a on 2026-12-25 at the five corners:
-schematic runs with ``--schematic`` (osc at ITUNE 8 uA, tune, quad with three seeds), and runs
-on the extracted core and bank (osc at ITUNE 8 uA, tune, quad at tt with three seeds and at
-ss_cold with two, which is all that the extracted run finished). The rangeswitch and buffer
-figures are from the amplitude-loop work on the schematic. The R and C rows quote the
-schematic at the typical corner unless they say otherwise.
+The F rows quote the CI run on a clean clone of commit 0fe22f0 on 2026-12-25, which simulates
+the core and the bank from their extraction at the five corners with three seeds where a row
+samples, and ``signoff sim --schematic`` of every bench of commit ce0dfaf for the schematic. The
+R and C rows quote the schematic at the typical corner unless they say otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -61,7 +59,7 @@ schematic at the typical corner unless they say otherwise.
      - blocks loop_pm
      - Integrator and its zero biased from IAGC, which follows ITUNE, and capacitors switched
        with RANGE.
-     - loop_pm row (agc bench, tone injection at the loop's cut). 64 to 67 degrees over three mismatch seeds at tt, ITUNE 8 uA, range H. Runs at 0.5 and 32 uA and in range L are not built yet.
+     - loop_pm row (agc bench, tone injection at the loop's cut): 67.0 to 80.1 degrees over the corners and seeds at ITUNE 8 uA in range H, 82.2 to 95.2 at 0.5 uA in range L and 47.5 to 91.8 at 32 uA in range H, on the extraction.
    * - R7
      - The empty integrator sat outside the steering window at power-up and slewed for up to
        220 cycles.
@@ -84,7 +82,7 @@ schematic at the typical corner unless they say otherwise.
      - The limits imply more runs than CI can afford at 3 CPU-minutes each.
      - risks CI time
      - Benches start near balance where they can, and their step follows the expected period.
-     - CPU time per bench in the README.
+     - CPU time per bench in the README. The CI run took 23 minutes on 8 cores.
    * - R11
      - C_H of 16 pF does not fit 0.07 mm2 of MIM array.
      - minor
@@ -108,7 +106,7 @@ schematic at the typical corner unless they say otherwise.
      - risks amplitude
      - Both peaks of V1 are held and half their difference is compared with VDD/18 from a
        res_high_po divider.
-     - ``detector`` bench, amplitude row. The amplitude row reads 99.8 mV at tt, with 94.5 to 103.6 mV over three mismatch seeds in the start-up runs.
+     - ``detector`` bench, amplitude row. On the extraction the amplitude row reads 100.1 mV at tt and 94.8 to 105.4 mV over the corners. Over three seeds the start-up runs settle at 78.1 to 114.8 mV, which is on the pending list.
    * - C4
      - The tuning rows can pass on an oscillation that is dying away.
      - risks range rows
@@ -120,29 +118,31 @@ schematic at the typical corner unless they say otherwise.
      - blocks startup intent
      - Power-up hold that ties Z and VREF to X and Y 0.09 V above it, integrator held at its
        preset while the detectors find the peaks, pump and side loads resized.
-     - Rows overshoot and settle (osc). Schematic, nominal: overshoot 1.00 to 1.07, settle 8 to
-       59 cycles at ITUNE 8 uA. Extracted core and bank: overshoot 1.31 to 1.70 at tt, ss_cold and
-       ss_hot, so the row is pending (see the pending file).
+     - Rows overshoot and settle (osc). Extracted core and bank: overshoot 1.00 to 1.005 and
+       settle 21 to 42 cycles at ITUNE 8 uA over the corners and seeds, overshoot at most 1.003 at
+       0.5 uA in range L and 1.00 at 32 uA in range H. The integrator hold was cut to 4 us and its
+       preset raised 8.5 mV for the extracted balance (see the design failures).
    * - F2
      - The quad trim landed 14 % below to 25 % above 800 kHz.
      - bench fault
      - Secant search on log f against log ITUNE, refused outside 1 %.
-     - quad and thd print f_err_pct, -0.55 to +0.92 % in every run of the final schematic and
-       extracted runs.
+     - quad and thd print f_err_pct, -0.57 to +0.95 % over the 25 trims of the extracted run.
    * - F3
      - Crossing phase dominated by HD2 and HD3 of V1 at the top of range H.
      - blocks phase
      - Both phase measures printed, the row takes the larger. High conveyor slice in moderate
        inversion with its p side 8 times the n side in W/L.
-     - phase row, 0.10 to 0.99 deg on the schematic and 0.50 to 1.40 deg on the extraction over
-       the corners and seeds run; quad_thd 0.36 to 1.18 % on the schematic.
+     - phase row, 0.37 to 1.40 deg on the extraction over the corners and seeds; quad_thd 0.34 to
+       1.11 %.
    * - F4
      - The amplitude was refused at the ends of the tuning range.
      - blocks range rows
      - Pump of regular pfets, idle monitors scaled with the range, the tune bench started from a
        supply ramp.
-     - Range rows: V1 88.3 to 112.5 mV and steady at all four points and five corners, schematic
-       and extracted.
+     - Range rows: V1 84.6 to 112.4 mV at all four points and five corners on the extraction, and
+       steady except at 0.5 uA in range H at ss_cold, where the 250-cycle record ended with V1
+       still rising. The tune bench runs 400 cycles again, and that point reads 90.3 mV, steady
+       within 0.44 %.
    * - F5
      - Benches named the kit by an absolute path, stray logs at the root.
      - hygiene
@@ -157,20 +157,22 @@ schematic at the typical corner unless they say otherwise.
    * - F7
      - trim.py took THD and phase from an unsettled record.
      - risk, thd and phase
-     - The trim refuses unless V1 holds 80 to 120 mV and is steady, and its last run is 400
-       cycles of the measured frequency.
+     - The trim refuses unless V1 holds 80 to 120 mV and is steady, and its last run is 250
+       cycles of the measured frequency. A short run whose cycles cannot be counted is run again
+       at full length.
      - Tests of the trim search (``tests/test_trim.py``).
    * - F8
      - The floating plates stepped Y and Z at the first change to range L.
      - risk, RANGE while running
      - The range L integrator capacitor is joined to side2 during the power-up hold, so the
        change no longer steps CTRLO. The plates themselves still float.
-     - Row recover (rangeswitch bench): 28 to 43 cycles over the five corners on the schematic.
+     - Row recover (rangeswitch bench): 34.6 to 47.6 cycles over the five corners on the
+       extraction.
    * - F9
      - V1's trough left the buffer sink near the edge of saturation.
      - risk, thd and amplitude
      - V1 minimum and the sink's Vds - Vdsat printed by the osc bench.
-     - Row buffer_room: 61 mV at ss_hot, 87 mV at ss_cold, schematic and extracted alike.
+     - Row buffer_room: 60.9 mV at ss_hot, the least over the five corners on the extraction.
    * - F10
      - The Z copy lags about 1.6 deg at 800 kHz, more after extraction.
      - risk, phase after extraction
