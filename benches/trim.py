@@ -194,7 +194,9 @@ def main(argv):
         f_target = float(environment("F_TARGET"))
         range_h = int(float(environment("RANGE_H")))
         vdd = float(environment("VDD"))
-        points = 100 if argv[1] == "thd" else 50
+        # The THD needs 50 points in each measured cycle. At 50 a cycle of the expected frequency
+        # a run that landed a little above it came one point short.
+        points = 100 if argv[1] == "thd" else 64
         itune, rate, t, v1, v2 = search(f_target, range_h, transistors(vdd, f_target, range_h, points))
         print(f"itune_ua = {itune * 1e6:.6g}")
         print(f"f_khz = {rate / 1e3:.6g}")
