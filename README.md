@@ -128,7 +128,7 @@ the sign-off's verdict, but it fails if the record is missing or broken.
 
 ### Block benches
 
-From `make blocks` on commit ffa3db9 (the committed decks through `signoff sim`, schematic, tt
+From `make blocks` on commit 85e4185 (the committed decks through `signoff sim`, schematic, tt
 and ss_cold). The ss_cold detector reference is VDD/18 at 1.71 V, 95 mV.
 
 | Bench | What it holds | tt | ss_cold |
