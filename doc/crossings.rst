@@ -39,7 +39,7 @@ CI does not run them.
 
 The block benches ran with ``--schematic`` because they probe devices inside the drawn cells.
 The osc and agc benches ran on the extracted core and bank at ITUNE 8 uA in range H. All runs
-are of commit 2b0c65a on 2026-12-25, ``make crossings``.
+are of commit 85e4185 on 2026-12-25, ``make crossings``.
 
 Block benches
 -------------
@@ -118,44 +118,52 @@ Amplitude loop and oscillator
      - x_ss_passives_low
      - x_ff_passives_high
    * - V1 amplitude (mV)
-     - 95.1
-     - 93.6
+     - 95.0
+     - 93.4
      - 100.3
-     - 99.7
+     - 99.6
    * - V1 lead (deg)
      - 89.8
      - 89.6
      - 90.4
      - 89.8
    * - cycles90
-     - 6.5
-     - 7.1
-     - 13.4
-     - 8.3
+     - 38.1
+     - 65.4
+     - 26.3
+     - 65.9
    * - overshoot
-     - 1.37
-     - 1.21
-     - 2.15
-     - 1.16
+     - 1.000
+     - 1.001
+     - 1.009
+     - 1.000
    * - cycles_settle
-     - 47.0
-     - 49.0
-     - 47.9
-     - 41.8
+     - 38.1
+     - 65.4
+     - 26.3
+     - 65.9
    * - buffer sink margin (mV)
-     - 88.6
-     - 37.5
+     - 88.7
+     - 37.6
      - 115.6
-     - 85.8
+     - 85.9
    * - supply current (uA)
      - 199.7
-     - 278.5
-     - 212.3
-     - 274.1
+     - 278.6
+     - 212.5
+     - 274.2
+   * - loop phase margin (deg, agc)
+     - 71.4
+     - 86.2
+     - 63.2
+     - 80.4
+   * - loop crossover (kHz, agc)
+     - 21.3
+     - 15.7
+     - 25.5
+     - 21.2
 
-The overshoot misses its 1.3 at x_ss_cold and x_ss_passives_low, as it does at tt, ss_cold and
-ss_hot on the extraction (listed as the overshoot row in the pending file). At x_ff_hot_low the
-buffer sink keeps only 37.5 mV above Vdsat at V1's trough, under the 50 mV of the buffer_room row
-that the sign-off corners meet; it is listed as ``crossing-buffer-room``. The agc bench was
-started at the crossings but stopped before it finished, to free the cores for CI, so the loop
-margin at the crossings was not read.
+The start now rises from about 0.7 of the final amplitude and does not overshoot at any
+crossing. At x_ff_hot_low the buffer sink keeps only 37.6 mV above Vdsat at V1's trough, under
+the 50 mV of the buffer_room row that the sign-off corners meet; it is listed as
+``crossing-buffer-room``. The loop margin holds 63 degrees or more at every crossing.
