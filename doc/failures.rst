@@ -487,3 +487,16 @@ length, and the thd row at ss_cold reads 0.646 % (signoff sim of commit e8491f7)
 itself belongs to the start-up of the amplitude loop. The preset raised for the extracted
 balance at ITUNE 8 uA deepens it (see the start-up overshoot above), and it stays on the pending
 list.
+
+Bench lengths cut for the CI budget
+-----------------------------------
+
+The CI run of commit ffa3db9 took 61 minutes. The start-up benches were cut from 300 to 200
+cycles at 50 points a cycle, the trim search to 100-cycle steps and a 250-cycle final run, and
+the agc bench to 400 cycles in range H, which brought the CI run of commit 0fe22f0 to 23
+minutes. Two of the cuts went too far. At ITUNE 0.5 uA in range H at ss_cold the 250-cycle tune
+record ended with V1 at 84.6 mV and still rising 2.25 % over the measured cycles, so the
+range_h_low row had no figure there; the tune bench runs 400 cycles again and reads 90.3 mV,
+steady within 0.44 %. The quad trim at 50 points a cycle of its expected frequency left 798 and
+799 points in the 16 cycles of the THD, one or two short of the 50 a cycle that it needs, in two
+schematic runs (tt, ss_cold sample 3); it now runs 64 points a cycle.
