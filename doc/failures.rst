@@ -498,5 +498,5 @@ minutes. Two of the cuts went too far. At ITUNE 0.5 uA in range H at ss_cold the
 record ended with V1 at 84.6 mV and still rising 2.25 % over the measured cycles, so the
 range_h_low row had no figure there; the tune bench runs 400 cycles again and reads 90.3 mV,
 steady within 0.44 %. The quad trim at 50 points a cycle of its expected frequency left 798 and
-799 points in the 16 cycles of the THD, one or two short of the 50 a cycle that it needs, in two
-schematic runs (tt, ss_cold sample 3); it now runs 64 points a cycle.
+799 points in the 16 cycles of the THD, one or two short of the 50 a cycle that it needs, in
+three schematic runs (tt nominal and sample 2, ss_cold sample 3); it now runs 64 points a cycle.
