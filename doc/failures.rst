@@ -500,3 +500,13 @@ range_h_low row had no figure there; the tune bench runs 400 cycles again and re
 steady within 0.44 %. The quad trim at 50 points a cycle of its expected frequency left 798 and
 799 points in the 16 cycles of the THD, one or two short of the 50 a cycle that it needs, in
 three schematic runs (tt nominal and sample 2, ss_cold sample 3); it now runs 64 points a cycle.
+
+Sampled own rows judged at tt alone
+-----------------------------------
+
+The overshoot and settle rows asked for three seeds but listed no corners, and a sampled row
+without a corner list is sampled at the typical corner alone, so both rows were judged on the
+three tt seeds only. The osc runs at the other corners were made for the startup row, and their
+overshoot and settling went unjudged. Both rows now list the five corners. In the CI run of
+commit 0fe22f0 those runs read overshoot 1.00 to 1.21 (ss_hot, sample 3) and settle 19.3 to
+64.4 cycles.

@@ -59,7 +59,10 @@ buffers) from their schematics, at the five corners of the limits (tt; ss at 1.7
 ended SIGNOFF FAIL on one run: at ITUNE 0.5 uA in range H at ss_cold V1 was still rising at the
 end of the 250-cycle tune record (2.25 % over the measured cycles). The tune bench runs 400
 cycles again since commit ce0dfaf, and range_h_low below quotes `signoff sim` of that commit at
-the five corners for that point. The schematic figures are in the issue's closing note.
+the five corners for that point. The overshoot and settle rows were judged at tt alone in that
+run, because they did not list their corners. They are read here from every osc run of that CI
+run at ITUNE 8 uA (five corners, nominal and three seeds), and they list all five corners
+since. The schematic figures are in the issue's closing note.
 
 | Row | Limit | Least to greatest | Worst (where) | Status |
 |---|---|---|---|---|
@@ -80,8 +83,8 @@ the five corners for that point. The schematic figures are in the issue's closin
 | supply | at most 750 uA | 334.5 to 334.5 | 334.5 (tt, 32 uA H) | met |
 | model_freq | at most 5 % | | | pending, no figure |
 | noise_stretch | at most -110 dBc/Hz | | | not measured (stretch) |
-| overshoot | at most 1.3 | 1 to 1.005 | 1.005 (tt, sample 3) | met |
-| settle | at most 100 cycles | 21.41 to 42.35 | 42.35 (tt, sample 1) | met |
+| overshoot | at most 1.3 | 1 to 1.21 | 1.21 (ss hot, sample 3) | met |
+| settle | at most 100 cycles | 19.28 to 64.41 | 64.41 (ff hot) | met |
 | buffer_room | at least 50 mV | 60.89 to 132 | 60.89 (ss hot) | met |
 | amplitude_l_low | at least 80 and at most 120 mV | 87.76 to 101.7 | 87.76 (ss hot, 0.5 uA L) | met |
 | amplitude_h_high | at least 80 and at most 120 mV | 98.64 to 112.4 | 112.4 (ff hot, 32 uA H) | met |
