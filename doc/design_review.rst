@@ -116,10 +116,10 @@ R and C rows quote the schematic at the typical corner unless they say otherwise
    * - F1
      - The start clipped: V2 overshot its final amplitude 3.9 to 6.7 times from the supply ramp.
      - blocks startup intent
-     - Power-up hold that ties Z and VREF to X and Y 0.09 V above it, integrator held at its
+     - Power-up hold that ties Z and VREF to X and Y 0.05 V above it, integrator held at its
        preset while the detectors find the peaks, pump and side loads resized.
-     - Rows overshoot and settle (osc). Extracted core and bank: overshoot 1.00 to 1.005 and
-       settle 21 to 42 cycles at ITUNE 8 uA over the corners and seeds, overshoot at most 1.003 at
+     - Rows overshoot and settle (osc). Extracted core and bank: overshoot 1.00 to 1.21 and
+       settle 19 to 64 cycles at ITUNE 8 uA over the corners and seeds, overshoot at most 1.003 at
        0.5 uA in range L and 1.00 at 32 uA in range H. The integrator hold was cut to 4 us and its
        preset raised 8.5 mV for the extracted balance (see the design failures).
    * - F2
