@@ -6,7 +6,7 @@ plan, and were asked to break it with concrete cases. A second review of the pla
 cases C1 to C4. The first cut was then reviewed as built, which gave F1 to F10. The table keeps
 each finding, the fix carried by the design, and the run that covers it with its result so far.
 
-The F rows quote the CI run on a clean clone of commit 0fe22f0 on 2026-12-25, which simulates
+The F rows quote the CI run on a clean clone of commit 2fbc177 on 2026-12-25, which simulates
 the core and the bank from their extraction at the five corners with three seeds where a row
 samples, and ``signoff sim --schematic`` of every bench of commit ce0dfaf for the schematic. The
 R and C rows quote the schematic at the typical corner unless they say otherwise.
@@ -82,7 +82,7 @@ R and C rows quote the schematic at the typical corner unless they say otherwise
      - The limits imply more runs than CI can afford at 3 CPU-minutes each.
      - risks CI time
      - Benches start near balance where they can, and their step follows the expected period.
-     - CPU time per bench in the README. The CI run took 23 minutes on 8 cores.
+     - CPU time per bench in the README. The CI run took 27 minutes on 8 cores.
    * - R11
      - C_H of 16 pF does not fit 0.07 mm2 of MIM array.
      - minor
@@ -126,7 +126,7 @@ R and C rows quote the schematic at the typical corner unless they say otherwise
      - The quad trim landed 14 % below to 25 % above 800 kHz.
      - bench fault
      - Secant search on log f against log ITUNE, refused outside 1 %.
-     - quad and thd print f_err_pct, -0.57 to +0.95 % over the 25 trims of the extracted run.
+     - quad and thd print f_err_pct, -0.58 to +0.97 % over the 25 trims of the extracted run.
    * - F3
      - Crossing phase dominated by HD2 and HD3 of V1 at the top of range H.
      - blocks phase
@@ -139,10 +139,9 @@ R and C rows quote the schematic at the typical corner unless they say otherwise
      - blocks range rows
      - Pump of regular pfets, idle monitors scaled with the range, the tune bench started from a
        supply ramp.
-     - Range rows: V1 84.6 to 112.4 mV at all four points and five corners on the extraction, and
-       steady except at 0.5 uA in range H at ss_cold, where the 250-cycle record ended with V1
-       still rising. The tune bench runs 400 cycles again, and that point reads 90.3 mV, steady
-       within 0.44 %.
+     - Range rows: V1 88.7 to 112.4 mV and steady at all four points and five corners on the
+       extraction. In the CI run of commit 0fe22f0 a 250-cycle tune record at 0.5 uA in range H
+       at ss_cold ended with V1 still rising, so the tune bench runs 400 cycles again.
    * - F5
      - Benches named the kit by an absolute path, stray logs at the root.
      - hygiene

@@ -51,29 +51,24 @@ amplitude pair (negative conductance on Y) and an equal loss pair.
 
 ## Results
 
-The figures below come from the CI run on a clean clone of commit 0fe22f0 on 2026-12-25
-(`bash .ci/run`, `signoff run signoff/piazza_sine.toml`). That run simulates the drawn core and
-capacitor bank from their extraction and the other blocks (bias, references, amplitude loop,
-buffers) from their schematics, at the five corners of the limits (tt; ss at 1.71 V, 0 and
-85 C; ff at 1.89 V, 0 and 85 C), with three fixed mismatch seeds on the rows that sample. It
-ended SIGNOFF FAIL on one run: at ITUNE 0.5 uA in range H at ss_cold V1 was still rising at the
-end of the 250-cycle tune record (2.25 % over the measured cycles). The tune bench runs 400
-cycles again since commit ce0dfaf, and range_h_low below quotes `signoff sim` of that commit at
-the five corners for that point. The overshoot and settle rows were judged at tt alone in that
-run, because they did not list their corners. They are read here from every osc run of that CI
-run at ITUNE 8 uA (five corners, nominal and three seeds), and they list all five corners
-since. The schematic figures are in the issue's closing note.
+The figures below come from the CI run on a clean clone of commit 2fbc177 on 2026-12-25
+(`bash .ci/run`, `signoff run signoff/piazza_sine.toml`), which ended SIGNOFF OPEN with only
+model_freq open. That run simulates the drawn core and capacitor bank from their extraction and
+the other blocks (bias, references, amplitude loop, buffers) from their schematics, at the five
+corners of the limits (tt; ss at 1.71 V, 0 and 85 C; ff at 1.89 V, 0 and 85 C), with three fixed
+mismatch seeds on the rows that sample. A sampled row is judged on its seeds. The schematic
+figures are in the issue's closing note.
 
 | Row | Limit | Least to greatest | Worst (where) | Status |
 |---|---|---|---|---|
 | function_tt | at least 80 and at most 100 deg | 90.1 to 90.1 | 90.1 (tt) | met |
 | function | at least 80 and at most 100 deg | 89.65 to 90.59 | 90.59 (ff cold) | met |
-| range_l_low | at most 50 kHz | 27.31 to 44.71 | 44.71 (ff cold, 0.5 uA L) | met |
+| range_l_low | at most 50 kHz | 27.32 to 44.71 | 44.71 (ff cold, 0.5 uA L) | met |
 | range_l_high | at least 200 kHz | 308 to 448.1 | 308 (ss hot, 32 uA L) | met |
 | range_h_low | at most 200 kHz | 102.5 to 165.4 | 165.4 (ff cold, 0.5 uA H) | met |
 | range_h_high | at least 800 kHz | 1154 to 1647 | 1154 (ss hot, 32 uA H) | met |
-| phase | at most 2 deg | 0.3686 to 1.395 | 1.395 (tt, sample 2) | met |
-| ratio | at least 0.8 and at most 1.25 | 0.9296 to 1.053 | 0.9296 (ff cold) | met |
+| phase | at most 2 deg | 0.3685 to 1.395 | 1.395 (tt, sample 2) | met |
+| ratio | at least 0.8 and at most 1.25 | 0.9297 to 1.053 | 0.9297 (ff cold) | met |
 | amplitude | at least 80 and at most 120 mV | 94.84 to 105.4 | 105.4 (ff cold) | met |
 | thd | at most 1.5 % | 0.5733 to 0.6509 | 0.6509 (ff hot) | met |
 | thd_stretch | at most 0.5 % | 0.5733 to 0.6509 | 0.6509 (ff hot) | missed (stretch) |
@@ -84,7 +79,7 @@ since. The schematic figures are in the issue's closing note.
 | model_freq | at most 5 % | | | pending, no figure |
 | noise_stretch | at most -110 dBc/Hz | | | not measured (stretch) |
 | overshoot | at most 1.3 | 1 to 1.21 | 1.21 (ss hot, sample 3) | met |
-| settle | at most 100 cycles | 19.28 to 64.41 | 64.41 (ff hot) | met |
+| settle | at most 100 cycles | 19.28 to 63.21 | 63.21 (ff hot, sample 1) | met |
 | buffer_room | at least 50 mV | 60.89 to 132 | 60.89 (ss hot) | met |
 | amplitude_l_low | at least 80 and at most 120 mV | 87.76 to 101.7 | 87.76 (ss hot, 0.5 uA L) | met |
 | amplitude_h_high | at least 80 and at most 120 mV | 98.64 to 112.4 | 112.4 (ff hot, 32 uA H) | met |
@@ -97,12 +92,12 @@ since. The schematic figures are in the issue's closing note.
 | loop_pm_l_low | at least 45 deg | 82.19 to 95.22 | 82.19 (ff hot, 0.5 uA L) | met |
 | loop_pm_h_high | at least 45 deg | 47.47 to 91.77 | 47.47 (ff cold, 32 uA H) | met |
 | recover | at most 100 cycles | 34.55 to 47.56 | 47.56 (ss hot) | met |
-| quad_thd | at most 1.5 % | 0.3435 to 1.107 | 1.107 (ff hot) | met |
+| quad_thd | at most 1.5 % | 0.3461 to 1.111 | 1.111 (ff hot) | met |
 
 Both drawn cells pass DRC (KLayout deck and Magic), LVS and extraction in their own
 configurations, with their rows met at the five corners: gm times Rx of the core at ITUNE 8 uA
 0.994 (ff_hot) to 1.163 (ss_cold) against 0.64 to 1.5625, and C_H of the bank 9.14 (ff) to
-11.40 pF (ss) against 8 to 12 pF.
+11.40 pF (ss) against 8 to 12 pF (same CI run).
 
 cycles90 is counted from rest, where the supply ramp begins, so a start that finishes inside the
 5 us ramp still reads as a positive count. The tune bench refuses a frequency unless V1 holds 80
@@ -143,25 +138,22 @@ and ss_cold). The ss_cold detector reference is VDD/18 at 1.71 V, 95 mV.
 
 ### Run time
 
-The CI run on a clean clone of commit 0fe22f0 (8 cores, empty HOME) took 1383 s, 23 minutes of
+The CI run on a clean clone of commit 2fbc177 (8 cores, empty HOME) took 1626 s, 27 minutes of
 wall time, against a budget of 30. The start-up benches run 200 cycles of the expected
-frequency at 50 points a cycle, the trim search runs 100-cycle steps and a 250-cycle final run,
-and the agc bench starts its tones after 150 cycles in range H. CPU time per bench, estimated
-from the file times of each run folder of that run:
+frequency at 50 points a cycle and the tune bench 400, the trim search runs 100-cycle steps and
+a 250-cycle final run, and the agc bench starts its tones after 150 cycles in range H. CPU time
+per bench, estimated from the file times of each run folder of that run:
 
 | Bench | Runs | CPU min in all | CPU min a run |
 |---|---|---|---|
-| agc | 25 | 48.3 | 1.93 |
-| osc | 30 | 22.1 | 0.74 |
-| quad | 20 | 39.7 | 1.98 |
-| rangeswitch | 5 | 15.6 | 3.11 |
-| thd | 5 | 17.0 | 3.40 |
-| tune | 20 | 16.6 | 0.83 |
-| vcm | 5 | 0.2 | 0.03 |
-| total | 110 | 159 | |
-
-The tune bench went back from 250 to 400 cycles after that run, which adds about 10 CPU
-minutes.
+| agc | 25 | 48.4 | 1.94 |
+| osc | 30 | 27.5 | 0.92 |
+| quad | 20 | 50.5 | 2.53 |
+| rangeswitch | 5 | 13.3 | 2.65 |
+| thd | 5 | 20.1 | 4.01 |
+| tune | 20 | 30.2 | 1.51 |
+| vcm | 5 | 0.2 | 0.04 |
+| total | 110 | 190 | |
 
 ## Running it
 
