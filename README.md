@@ -57,42 +57,44 @@ model_freq open. That run simulates the drawn core and capacitor bank from their
 the other blocks (bias, references, amplitude loop, buffers) from their schematics, at the five
 corners of the limits (tt; ss at 1.71 V, 0 and 85 C; ff at 1.89 V, 0 and 85 C), with three fixed
 mismatch seeds on the rows that sample. A sampled row is judged on its seeds. The schematic
-figures are in the issue's closing note.
+column comes from `signoff sim` of every bench with `--schematic` on commit ce0dfaf, with the
+quad runs at tt and ss_cold from commit 85e4185 (64 points a cycle), at the same corners and
+seeds.
 
-| Row | Limit | Least to greatest | Worst (where) | Status |
-|---|---|---|---|---|
-| function_tt | at least 80 and at most 100 deg | 90.1 to 90.1 | 90.1 (tt) | met |
-| function | at least 80 and at most 100 deg | 89.65 to 90.59 | 90.59 (ff cold) | met |
-| range_l_low | at most 50 kHz | 27.32 to 44.71 | 44.71 (ff cold, 0.5 uA L) | met |
-| range_l_high | at least 200 kHz | 308 to 448.1 | 308 (ss hot, 32 uA L) | met |
-| range_h_low | at most 200 kHz | 102.5 to 165.4 | 165.4 (ff cold, 0.5 uA H) | met |
-| range_h_high | at least 800 kHz | 1154 to 1647 | 1154 (ss hot, 32 uA H) | met |
-| phase | at most 2 deg | 0.3685 to 1.395 | 1.395 (tt, sample 2) | met |
-| ratio | at least 0.8 and at most 1.25 | 0.9297 to 1.053 | 0.9297 (ff cold) | met |
-| amplitude | at least 80 and at most 120 mV | 94.84 to 105.4 | 105.4 (ff cold) | met |
-| thd | at most 1.5 % | 0.5733 to 0.6509 | 0.6509 (ff hot) | met |
-| thd_stretch | at most 0.5 % | 0.5733 to 0.6509 | 0.6509 (ff hot) | missed (stretch) |
-| startup | at most 100 cycles | 6.614 to 63.21 | 63.21 (ff hot, sample 1) | met |
-| loop_pm | at least 45 deg | 67.04 to 80.14 | 67.04 (ss hot, sample 2) | met |
-| vcm_pm | at least 60 deg | 74.7 to 77.02 | 74.7 (ff cold) | met |
-| supply | at most 750 uA | 334.5 to 334.5 | 334.5 (tt, 32 uA H) | met |
-| model_freq | at most 5 % | | | pending, no figure |
-| noise_stretch | at most -110 dBc/Hz | | | not measured (stretch) |
-| overshoot | at most 1.3 | 1 to 1.21 | 1.21 (ss hot, sample 3) | met |
-| settle | at most 100 cycles | 19.28 to 63.21 | 63.21 (ff hot, sample 1) | met |
-| buffer_room | at least 50 mV | 60.89 to 132 | 60.89 (ss hot) | met |
-| amplitude_l_low | at least 80 and at most 120 mV | 87.76 to 101.7 | 87.76 (ss hot, 0.5 uA L) | met |
-| amplitude_h_high | at least 80 and at most 120 mV | 98.64 to 112.4 | 112.4 (ff hot, 32 uA H) | met |
-| startup_l_low | at most 100 cycles | 53.94 to 78 | 78 (ss cold, 0.5 uA L) | met |
-| startup_h_high | at most 100 cycles | 27.69 to 66.84 | 66.84 (ss cold, 32 uA H) | met |
-| overshoot_l_low | at most 1.3 | 1 to 1.003 | 1.003 (ss hot, 0.5 uA L) | met |
-| overshoot_h_high | at most 1.3 | 1 to 1 | 1 (ss cold, 32 uA H) | met |
-| settle_l_low | at most 100 cycles | 53.94 to 78 | 78 (ss cold, 0.5 uA L) | met |
-| settle_h_high | at most 100 cycles | 27.69 to 66.84 | 66.84 (ss cold, 32 uA H) | met |
-| loop_pm_l_low | at least 45 deg | 82.19 to 95.22 | 82.19 (ff hot, 0.5 uA L) | met |
-| loop_pm_h_high | at least 45 deg | 47.47 to 91.77 | 47.47 (ff cold, 32 uA H) | met |
-| recover | at most 100 cycles | 34.55 to 47.56 | 47.56 (ss hot) | met |
-| quad_thd | at most 1.5 % | 0.3461 to 1.111 | 1.111 (ff hot) | met |
+| Row | Limit | Schematic, worst (where) | Extracted, least to greatest | Extracted, worst (where) | Status |
+|---|---|---|---|---|---|
+| function_tt | at least 80 and at most 100 deg | 89.57 (tt) | 90.1 to 90.1 | 90.1 (tt) | met |
+| function | at least 80 and at most 100 deg | 89.17 (ss cold) | 89.65 to 90.59 | 90.59 (ff cold) | met |
+| range_l_low | at most 50 kHz | 47.15 (ff cold, 0.5 uA L) | 27.32 to 44.71 | 44.71 (ff cold, 0.5 uA L) | met |
+| range_l_high | at least 200 kHz | 322.7 (ss hot, 32 uA L) | 308 to 448.1 | 308 (ss hot, 32 uA L) | met |
+| range_h_low | at most 200 kHz | 184.9 (ff cold, 0.5 uA H) | 102.5 to 165.4 | 165.4 (ff cold, 0.5 uA H) | met |
+| range_h_high | at least 800 kHz | 1265 (ss hot, 32 uA H) | 1154 to 1647 | 1154 (ss hot, 32 uA H) | met |
+| phase | at most 2 deg | 0.985 (tt, sample 2) | 0.3685 to 1.395 | 1.395 (tt, sample 2) | met |
+| ratio | at least 0.8 and at most 1.25 | 0.947 (tt) | 0.9297 to 1.053 | 0.9297 (ff cold) | met |
+| amplitude | at least 80 and at most 120 mV | 105.5 (ff cold) | 94.84 to 105.4 | 105.4 (ff cold) | met |
+| thd | at most 1.5 % | 0.717 (ff cold) | 0.5733 to 0.6509 | 0.6509 (ff hot) | met |
+| thd_stretch | at most 0.5 % | 0.717 (ff cold) | 0.5733 to 0.6509 | 0.6509 (ff hot) | missed (stretch) |
+| startup | at most 100 cycles | 90.51 (ff cold, sample 3) | 6.614 to 63.21 | 63.21 (ff hot, sample 1) | met |
+| loop_pm | at least 45 deg | 72.2 (ss hot, sample 3) | 67.04 to 80.14 | 67.04 (ss hot, sample 2) | met |
+| vcm_pm | at least 60 deg | 77.49 (ff cold) | 74.7 to 77.02 | 74.7 (ff cold) | met |
+| supply | at most 750 uA | 334.6 (tt, 32 uA H) | 334.5 to 334.5 | 334.5 (tt, 32 uA H) | met |
+| model_freq | at most 5 % |  | | | pending, no figure |
+| noise_stretch | at most -110 dBc/Hz |  | | | not measured (stretch) |
+| overshoot | at most 1.3 | 1.003 (ss cold, sample 3) | 1 to 1.21 | 1.21 (ss hot, sample 3) | met |
+| settle | at most 100 cycles | 90.51 (ff cold, sample 3) | 19.28 to 63.21 | 63.21 (ff hot, sample 1) | met |
+| buffer_room | at least 50 mV | 61.28 (ss hot) | 60.89 to 132 | 60.89 (ss hot) | met |
+| amplitude_l_low | at least 80 and at most 120 mV | 87.34 (ss hot, 0.5 uA L) | 87.76 to 101.7 | 87.76 (ss hot, 0.5 uA L) | met |
+| amplitude_h_high | at least 80 and at most 120 mV | 112.6 (ff hot, 32 uA H) | 98.64 to 112.4 | 112.4 (ff hot, 32 uA H) | met |
+| startup_l_low | at most 100 cycles | 85.13 (ss cold, 0.5 uA L) | 53.94 to 78 | 78 (ss cold, 0.5 uA L) | met |
+| startup_h_high | at most 100 cycles | 79.04 (ss cold, 32 uA H) | 27.69 to 66.84 | 66.84 (ss cold, 32 uA H) | met |
+| overshoot_l_low | at most 1.3 | 1.004 (ss hot, 0.5 uA L) | 1 to 1.003 | 1.003 (ss hot, 0.5 uA L) | met |
+| overshoot_h_high | at most 1.3 | 1.001 (ss cold, 32 uA H) | 1 to 1 | 1 (ss cold, 32 uA H) | met |
+| settle_l_low | at most 100 cycles | 85.13 (ss cold, 0.5 uA L) | 53.94 to 78 | 78 (ss cold, 0.5 uA L) | met |
+| settle_h_high | at most 100 cycles | 79.04 (ss cold, 32 uA H) | 27.69 to 66.84 | 66.84 (ss cold, 32 uA H) | met |
+| loop_pm_l_low | at least 45 deg | 89.71 (ff hot, 0.5 uA L) | 82.19 to 95.22 | 82.19 (ff hot, 0.5 uA L) | met |
+| loop_pm_h_high | at least 45 deg | 50.71 (ff cold, 32 uA H) | 47.47 to 91.77 | 47.47 (ff cold, 32 uA H) | met |
+| recover | at most 100 cycles | 50.26 (ss hot) | 34.55 to 47.56 | 47.56 (ss hot) | met |
+| quad_thd | at most 1.5 % | 1.082 (ff hot) | 0.3461 to 1.111 | 1.111 (ff hot) | met |
 
 Both drawn cells pass DRC (KLayout deck and Magic), LVS and extraction in their own
 configurations, with their rows met at the five corners: gm times Rx of the core at ITUNE 8 uA
