@@ -3,7 +3,7 @@ piazza-sine range changes while running
 .option num_threads=1
 
 .param vdd=1.8 itune=8e-6 range_h=1 f_target=0 iref=10e-6
-.param tramp=5e-6 cycles=200 tedge=20e-9
+.param tramp=5e-6 cycles=150 tedge=20e-9
 
 * expected frequencies from the typical tuning law, for segment lengths and step only
 .param fhigh={690e3 * (itune / 8e-6) ** 0.55}

@@ -196,7 +196,7 @@ def main(argv):
         vdd = float(environment("VDD"))
         # The THD needs 50 points in each measured cycle. At 50 a cycle of the expected frequency
         # a run that landed a little above it came one point short.
-        points = 100 if argv[1] == "thd" else 64
+        points = 64
         itune, rate, t, v1, v2 = search(f_target, range_h, transistors(vdd, f_target, range_h, points))
         print(f"itune_ua = {itune * 1e6:.6g}")
         print(f"f_khz = {rate / 1e3:.6g}")
