@@ -501,6 +501,14 @@ steady within 0.44 %. The quad trim at 50 points a cycle of its expected frequen
 799 points in the 16 cycles of the THD, one or two short of the 50 a cycle that it needs, in
 three schematic runs (tt nominal and sample 2, ss_cold sample 3); it now runs 64 points a cycle.
 
+The CI run of commit 2fbc177 took 27 minutes, and that of commit 6d76c85, with the same benches,
+31.5 minutes, because the same runs took 20 to 55 % more CPU time and the five rangeswitch runs
+started 27 minutes in. The benches are now listed longest first, the rangeswitch segments are
+150 cycles, the tune bench keeps 400 cycles only below 1 uA, and the thd trim runs 64 points a
+cycle. The CI run of commit 7ce9733 still took 32.5 minutes: its runs were slower again, and the
+runs start in the order of the rows, so the range L and 32 uA agc runs of the last own rows
+started last. Status: open, on the pending list.
+
 Sampled own rows judged at tt alone
 -----------------------------------
 

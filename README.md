@@ -51,7 +51,7 @@ amplitude pair (negative conductance on Y) and an equal loss pair.
 
 ## Results
 
-The figures below come from the CI run on a clean clone of commit 2fbc177 on 2026-12-25
+The figures below come from the CI run on a clean clone of commit 7ce9733 on 2026-12-25
 (`bash .ci/run`, `signoff run signoff/piazza_sine.toml`), which ended SIGNOFF OPEN with only
 model_freq open. That run simulates the drawn core and capacitor bank from their extraction and
 the other blocks (bias, references, amplitude loop, buffers) from their schematics, at the five
@@ -72,8 +72,8 @@ seeds.
 | phase | at most 2 deg | 0.985 (tt, sample 2) | 0.3685 to 1.395 | 1.395 (tt, sample 2) | met |
 | ratio | at least 0.8 and at most 1.25 | 0.947 (tt) | 0.9297 to 1.053 | 0.9297 (ff cold) | met |
 | amplitude | at least 80 and at most 120 mV | 105.5 (ff cold) | 94.84 to 105.4 | 105.4 (ff cold) | met |
-| thd | at most 1.5 % | 0.717 (ff cold) | 0.5733 to 0.6509 | 0.6509 (ff hot) | met |
-| thd_stretch | at most 0.5 % | 0.717 (ff cold) | 0.5733 to 0.6509 | 0.6509 (ff hot) | missed (stretch) |
+| thd | at most 1.5 % | 0.717 (ff cold) | 0.5708 to 0.6484 | 0.6484 (ff hot) | met |
+| thd_stretch | at most 0.5 % | 0.717 (ff cold) | 0.5708 to 0.6484 | 0.6484 (ff hot) | missed (stretch) |
 | startup | at most 100 cycles | 90.51 (ff cold, sample 3) | 6.614 to 63.21 | 63.21 (ff hot, sample 1) | met |
 | loop_pm | at least 45 deg | 72.2 (ss hot, sample 3) | 67.04 to 80.14 | 67.04 (ss hot, sample 2) | met |
 | vcm_pm | at least 60 deg | 77.49 (ff cold) | 74.7 to 77.02 | 74.7 (ff cold) | met |
@@ -93,13 +93,13 @@ seeds.
 | settle_h_high | at most 100 cycles | 79.04 (ss cold, 32 uA H) | 27.69 to 66.84 | 66.84 (ss cold, 32 uA H) | met |
 | loop_pm_l_low | at least 45 deg | 89.71 (ff hot, 0.5 uA L) | 82.19 to 95.22 | 82.19 (ff hot, 0.5 uA L) | met |
 | loop_pm_h_high | at least 45 deg | 50.71 (ff cold, 32 uA H) | 47.47 to 91.77 | 47.47 (ff cold, 32 uA H) | met |
-| recover | at most 100 cycles | 50.26 (ss hot) | 34.55 to 47.56 | 47.56 (ss hot) | met |
+| recover | at most 100 cycles | 50.26 (ss hot) | 34.27 to 46.02 | 46.02 (ss hot) | met |
 | quad_thd | at most 1.5 % | 1.082 (ff hot) | 0.3461 to 1.111 | 1.111 (ff hot) | met |
 
 Both drawn cells pass DRC (KLayout deck and Magic), LVS and extraction in their own
 configurations, with their rows met at the five corners: gm times Rx of the core at ITUNE 8 uA
 0.994 (ff_hot) to 1.163 (ss_cold) against 0.64 to 1.5625, and C_H of the bank 9.14 (ff) to
-11.40 pF (ss) against 8 to 12 pF (same CI run).
+11.40 pF (ss) against 8 to 12 pF (CI runs of commits 2fbc177 and 7ce9733).
 
 cycles90 is counted from rest, where the supply ramp begins, so a start that finishes inside the
 5 us ramp still reads as a positive count. The tune bench refuses a frequency unless V1 holds 80
@@ -140,22 +140,25 @@ and ss_cold). The ss_cold detector reference is VDD/18 at 1.71 V, 95 mV.
 
 ### Run time
 
-The CI run on a clean clone of commit 2fbc177 (8 cores, empty HOME) took 1626 s, 27 minutes of
-wall time, against a budget of 30. The start-up benches run 200 cycles of the expected
-frequency at 50 points a cycle and the tune bench 400, the trim search runs 100-cycle steps and
-a 250-cycle final run, and the agc bench starts its tones after 150 cycles in range H. CPU time
-per bench, estimated from the file times of each run folder of that run:
+The CI run on a clean clone takes close to the budget of 30 minutes on 8 cores, and over it in
+the last two runs, which is on the pending list. Commit 2fbc177 took 1626 s (27 minutes), commit
+6d76c85 with the same benches 1891 s, and commit 7ce9733, whose rangeswitch, tune and thd runs
+are shorter, 1949 s, because the same runs took 20 to 55 % more CPU time in the later runs. The
+start-up benches run 200 cycles of the expected frequency at 50 points a cycle (the tune bench
+400 below 1 uA and 250 above), the trim search runs 100-cycle steps and a 250-cycle final run at
+64 points a cycle, and the agc bench starts its tones after 150 cycles in range H. CPU time per
+bench, estimated from the file times of each run folder of the run of commit 7ce9733:
 
 | Bench | Runs | CPU min in all | CPU min a run |
 |---|---|---|---|
-| agc | 25 | 48.4 | 1.94 |
-| osc | 30 | 27.5 | 0.92 |
-| quad | 20 | 50.5 | 2.53 |
-| rangeswitch | 5 | 13.3 | 2.65 |
-| thd | 5 | 20.1 | 4.01 |
-| tune | 20 | 30.2 | 1.51 |
+| agc | 25 | 58.9 | 2.35 |
+| osc | 30 | 30.1 | 1.00 |
+| quad | 20 | 72.1 | 3.61 |
+| rangeswitch | 5 | 15.5 | 3.10 |
+| thd | 5 | 16.2 | 3.24 |
+| tune | 20 | 36.9 | 1.85 |
 | vcm | 5 | 0.2 | 0.04 |
-| total | 110 | 190 | |
+| total | 110 | 230 | |
 
 ## Running it
 
