@@ -82,7 +82,7 @@ R and C rows quote the schematic at the typical corner unless they say otherwise
      - The limits imply more runs than CI can afford at 3 CPU-minutes each.
      - risks CI time
      - Benches start near balance where they can, and their step follows the expected period.
-     - CPU time per bench in the README. The CI run took 27 minutes on 8 cores.
+     - CPU time per bench in the README. The CI runs took 27 (commit 2fbc177) to 32.5 minutes (commit 7ce9733) on 8 cores, over the budget of 30 in the last two; on the pending list.
    * - R11
      - C_H of 16 pF does not fit 0.07 mm2 of MIM array.
      - minor
