@@ -1,14 +1,12 @@
 import math
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from sine import measure  # noqa: E402
+from sine import measure, spice  # noqa: E402
 
 DECK = ROOT / "benches" / "tune.sp"
 
@@ -35,10 +33,6 @@ AMPLITUDE_MIN = 80e-3
 AMPLITUDE_MAX = 120e-3
 STEADY_MAX = 0.02
 
-ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
-                    r"undefined parameter|unable to open|is not a valid", re.I | re.M)
-
-
 class RunError(Exception):
     pass
 
@@ -50,34 +44,12 @@ def environment(name):
     return value
 
 
-def deck(header, netlist, parameters):
-    lines = DECK.read_text().splitlines()
-    body = [lines[0], f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT / "cells" / "piazza_sine.spice"}"']
-    for line in lines[1:]:
-        if re.match(r"\s*\.(lib|include)\b", line, re.I):
-            continue
-        if line.strip().lower() == ".end":
-            continue
-        body.append(line)
-
-    # the last .param wins, so these follow the deck's defaults, fexp included
-    body.append(".param " + " ".join(f"{name}={value:.9g}" for name, value in parameters.items()))
-    body.append(".end")
-    return "\n".join(body) + "\n"
-
-
 def simulate(folder, header, netlist, parameters):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "tune.sp").write_text(deck(header, netlist, parameters))
-    record = folder / "tune.txt"
-    record.unlink(missing_ok=True)
-    with open(folder / "ngspice.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "tune.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "ngspice.log").read_text(errors="replace")
-    if done.returncode != 0 or ERRORS.search(text):
-        found = ERRORS.search(text)
-        raise RunError(f"ngspice failed in {folder}: {found.group(0).strip() if found else f'exit {done.returncode}'}")
-    return measure.load_wrdata(record, 2)
+    try:
+        spice.run(folder, "tune.sp", spice.deck(DECK, header, netlist, parameters))
+    except spice.SpiceError as error:
+        raise RunError(str(error)) from None
+    return measure.load_wrdata(Path(folder) / "tune.txt", 2)
 
 
 def law(f_target, range_h):
