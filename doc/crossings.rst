@@ -164,6 +164,8 @@ Amplitude loop and oscillator
      - 21.2
 
 The start now rises from about 0.7 of the final amplitude and does not overshoot at any
-crossing. At x_ff_hot_low the buffer sink keeps only 37.6 mV above Vdsat at V1's trough, under
-the 50 mV of the buffer_room row that the sign-off corners meet; it is listed as
-``crossing-buffer-room``. The loop margin holds 63 degrees or more at every crossing.
+crossing. At x_ff_hot_low the buffer sink kept only 37.6 mV above Vdsat at V1's trough, under
+the 50 mV of the buffer_room row that the sign-off corners meet. The sink was then doubled in
+width at the same current, which keeps 55.0 mV there (``signoff sim
+signoff/crossings/crossings.toml osc --corner x_ff_hot_low`` on the extracted core, ITUNE 8 uA,
+range H, after the change) and 78.4 mV at ss_hot, the tightest sign-off corner. The loop margin holds 63 degrees or more at every crossing.

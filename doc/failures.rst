@@ -61,6 +61,16 @@ With X at 0.79 V the first output buffer (nfet_01v8_lvt 20/0.5 at 50 uA) put V1 
 its troughs came within 0.12 V of VSS and squeezed the sink. The follower is now 40/0.5 at 25 uA,
 near weak inversion, which puts V1 at 0.29 V with a gain of 0.978.
 
+Buffer sink at the fast, hot, low-supply crossing
+-------------------------------------------------
+
+At ff, 1.71 V, 85 C (a crossing outside the sign-off corners) the V1 buffer's sink, ten 4/1
+units at 25 uA, kept only 37.6 mV above its Vdsat at V1's trough, against the 50 mV of the
+buffer_room row. The lvt follower's Vgs is least there, so V1 sits lowest, and the sink's Vdsat
+is largest when hot. Fix: twenty units at the same 25 uA, with the mirror's diode doubled to keep
+the ratio. The sink moves into weak inversion and keeps 55.0 mV at that crossing and 78.4 mV at
+ss_hot (was 60.9 mV), osc bench on the extracted core, ITUNE 8 uA, range H.
+
 Floating plates after a change to range H
 -----------------------------------------
 
