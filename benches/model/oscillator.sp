@@ -1,0 +1,34 @@
+piazza-sine model oscillator, the whole macro from rest for a short run
+.include ../../cells/piazza_sine.spice
+.option num_threads=1
+
+.param vdd=1.8 itune=8e-6 range_h=1 iref=10e-6
+.param cycles=80 points=40 tramp=5e-6
+
+* expected frequency from the typical tuning law, for run length and step only
+.param fexp={690e3 * (itune / 8e-6) ** 0.55 * (range_h > 0.5 ? 1 : 0.25)}
+.csparam tstop={tramp + cycles / fexp}
+.csparam tstep={1 / (fexp * points)}
+
+* supply and references, ramped from rest
+vdd vdd 0 pwl(0 0 {tramp} {vdd})
+vss vss 0 0
+iitune 0 itune pwl(0 0 {tramp} {itune})
+ritune itune 0 1g
+citune itune 0 1p
+iiref 0 iref pwl(0 0 {tramp} {iref})
+riref iref 0 1g
+ciref iref 0 1p
+vrange rangesource 0 pwl(0 0 {tramp} {range_h * vdd})
+rrange rangesource range 1k
+
+xdut vdd vss itune iref range v1 v2 piazza_sine
+cload1 v1 0 5p
+cload2 v2 0 5p
+
+.control
+save v(v1) v(xdut.y) v(xdut.z)
+tran $&tstep $&tstop 0 $&tstep
+wrdata oscillator.txt v(v1) v(xdut.y) v(xdut.z)
+.endc
+.end
