@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BLOCKS := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 
-.PHONY: all deps osc gds test pytest signoff blocks crossings clean
+.PHONY: all deps osc gds test pytest signoff blocks crossings sweep clean
 
 all: osc
 
@@ -55,3 +55,10 @@ crossings: deps gds benches/blocks/headroom.sp
 
 clean:
 	rm -rf build
+
+# model over the whole ITUNE range of both bands at the five corners, from its block benches
+SWEEP_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+
+sweep: deps gds
+	signoff sim signoff/piazza_sine.toml model_blocks --corner $(SWEEP_CORNERS) --samples 0 -j 2 --out build/signoff/sweep
+	$(PYTHON) -m model.sweep build/signoff/sweep/spec/model_blocks/*/parameters.json --out build/sweep

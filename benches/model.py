@@ -48,7 +48,7 @@ def report(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def main():
+def main(blocks_only):
     header = environment("HEADER")
     netlist = environment("NETLIST")
     folder = Path(environment("DIR"))
@@ -56,9 +56,18 @@ def main():
 
     # block benches and the parameter file
     sections = extract_core.extract(folder / "blocks", header, netlist, vdd)
-    values = {"corner": environment("CORNER"), **sections}
+    values = {"corner": environment("CORNER"), "vdd": vdd, **sections}
     parameters.write(folder / "parameters.json", values)
     values = parameters.read(folder / "parameters.json")
+
+    # a few block figures, to see the parameter file at a glance
+    at = frequency.core(values, 8e-6, 2 * math.pi * 690e3)
+    report("rx_8u_kohm", at["rx_ohm"] / 1e3)
+    report("gm_8u_us", at["gm_s"] * 1e6)
+    report("c1_h_pf", frequency.bank(values, 1, 2 * math.pi * 690e3)["c1"] * 1e12)
+    report("c1_l_pf", frequency.bank(values, 0, 2 * math.pi * 172e3)["c1"] * 1e12)
+    if blocks_only:
+        return
 
     # model against the whole oscillator
     errors = []
@@ -94,7 +103,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main("--blocks" in sys.argv[1:])
     except (BenchError, spice.SpiceError, measure.MeasureError, extract_core.ExtractError,
             parameters.ParameterError, frequency.ModelError) as problem:
         print(f"model: {problem}", file=sys.stderr)

@@ -135,11 +135,12 @@ def check(parameters, required=REQUIRED):
         raise ParameterError("the parameter file is not a table")
     if not isinstance(parameters.get("corner"), str) or not parameters["corner"]:
         raise ParameterError("the parameter file names no corner")
+    _number(parameters.get("vdd"), "positive", "vdd")
     missing = [name for name in required if name not in parameters]
     if missing:
         raise ParameterError(f"the parameter file lacks {', '.join(missing)}")
     for name, section in parameters.items():
-        if name != "corner":
+        if name not in ("corner", "vdd"):
             check_section(name, section)
     return parameters
 

@@ -23,6 +23,7 @@ def ideal(gy=0.0, gz=0.0, rx_large=1.0, gm_large=1.0, ia_ratio=0.25):
     rows = lambda value: [[value] * 3 for _ in range(count)]  # noqa: E731
     return {
         "corner": "ideal",
+        "vdd": 1.8,
         "core": {
             "itune_a": list(GRID),
             "frequency_hz": [[20e3, 200e3, 2e6] for _ in range(count)],
@@ -150,6 +151,8 @@ def broken(change):
 @pytest.mark.parametrize("change", [
     lambda p: p.pop("bias"),
     lambda p: p.pop("corner"),
+    lambda p: p.pop("vdd"),
+    lambda p: p.update(vdd=-1.8),
     lambda p: p["core"].pop("gm_s"),
     lambda p: p["core"].update(extra=[1.0] * len(GRID)),
     lambda p: p["core"]["rx_ohm"][2].__setitem__(1, float("nan")),
