@@ -518,3 +518,21 @@ three tt seeds only. The osc runs at the other corners were made for the startup
 overshoot and settling went unjudged. Both rows now list the five corners. In the CI run of
 commit 0fe22f0 those runs read overshoot 1.00 to 1.21 (ss_hot, sample 3) and settle 19.3 to
 64.4 cycles.
+
+Model block tables garbled by ngspice notes
+-------------------------------------------
+
+The first model core deck echoed its admittance table to stdout. ngspice writes its gmin-stepping
+notes to stderr, and with both streams in one log a note landed inside a table line, so the
+extractor refused the line at tt and ss_cold. Fix: every model block deck appends its table to
+its own text file, which the extractor removes before the run and reads strictly, refusing any
+line that is not a table row.
+
+Model frequency from small-signal Rx and gm
+-------------------------------------------
+
+Fed with the small-signal Rx and gm of the extracted core, the model ran 4.1 % slow at ITUNE
+0.5 uA in range H and 4.5 % slow at 8 uA in range L at tt, against the whole macro. 1/Rx at
+100 mV of Y swing is 10 to 12 % above its small-signal value, gm about 1 % (``swing`` deck). Fix:
+the model takes Rx and gm from the swing deck at the Y and Z amplitudes that the transistor run
+reaches, which brings the error to 0.95 % or less at tt (model bench).
