@@ -1,0 +1,186 @@
+"""Amplitude-loop settling from the envelope equation.
+
+With v1 = A cos(w0 t) on C1 and v2 = (A / k1) sin(w0 t) on C2, the two-integrator loop
+
+    C1 dv1/dt = -gm v2 + i_y(v1)
+    C2 dv2/dt = v1 / Rx - g2 v2
+
+averaged over one cycle gives
+
+    dA/dt = A (G(A) / C1 - g2 / C2) / 2
+
+where G(A) = (1 / (pi A)) * integral over one cycle of i_y(A cos t) cos t dt is the describing-function
+conductance that the core drives into Y (amplitude pair less loss pair less the node losses).
+The steering share of IBT sets G, the integrator sets the share, and the peak detector feeds the
+integrator. The equation holds while the growth per cycle is small against one.
+"""
+
+import math
+
+import numpy as np
+
+# time steps a cycle for the envelope
+STEPS = 16
+
+# cycles that set the final amplitude
+FINAL_CYCLES = 20
+
+
+class ModelError(Exception):
+    pass
+
+
+def _select(section, itune, range_h):
+    """The section's point at itune in the range, interpolated in log ITUNE between its neighbours."""
+    points = sorted((point for point in section["points"] if int(point["range_h"]) == int(range_h)),
+                    key=lambda point: point["itune"])
+    if not points:
+        raise ModelError(f"no point in range {'H' if range_h else 'L'}")
+    for point in points:
+        if abs(point["itune"] / itune - 1) < 1e-6:
+            return point
+    if itune <= points[0]["itune"]:
+        return points[0]
+    if itune >= points[-1]["itune"]:
+        return points[-1]
+    above = next(index for index, point in enumerate(points) if point["itune"] > itune)
+    low, high = points[above - 1], points[above]
+    share = math.log(itune / low["itune"]) / math.log(high["itune"] / low["itune"])
+    mixed = {}
+    for key, value in low.items():
+        if isinstance(value, (int, float)) and not isinstance(value, bool):
+            mixed[key] = (1 - share) * value + share * high[key]
+        else:
+            mixed[key] = ((1 - share) * np.asarray(value, dtype=float) + share * np.asarray(high[key], dtype=float)).tolist()
+    mixed["itune"] = itune
+    return mixed
+
+
+def angular_frequency(parameters, itune, range_h):
+    """Ideal w0 = sqrt(gm / (Rx C1 C2)) from the small-signal core."""
+    core = _select(parameters["transfer"], itune, range_h)
+    return math.sqrt(core["gm"] * core["gx"] / (core["c1"] * core["c2"]))
+
+
+def describing_conductance(offsets, current, amplitude, angles=64):
+    """Fundamental of current(amplitude cos t) in phase with the drive, over the amplitude."""
+    theta = 2 * np.pi * (np.arange(angles) + 0.5) / angles
+    drive = amplitude * np.cos(theta)
+    if amplitude > max(abs(offsets[0]), abs(offsets[-1])):
+        raise ModelError(f"amplitude {amplitude * 1e3:.3g} mV beyond the swept {offsets[-1] * 1e3:.3g} mV")
+    return float(2 * np.mean(np.interp(drive, offsets, current) * np.cos(theta)) / amplitude)
+
+
+def net_conductance(core, amplitude, share):
+    """G(A) at Y for an IBT share of IBA, from the swept curves, with the ac node loss in place of the dc one."""
+    offsets = np.asarray(core["offsets"])
+    curves = np.asarray(core["y_from_y"])
+    shares = np.asarray(core["shares"])
+    share = min(max(share, shares[0]), shares[-1])
+    curve = np.array([np.interp(share, shares, curves[:, index]) for index in range(len(offsets))])
+
+    # the dc slope misses the node's ac loss, so the curve is moved by the difference at an even split
+    middle = curves[len(shares) // 2]
+    dc_slope = np.polyfit(offsets[np.abs(offsets) < 0.021], middle[np.abs(offsets) < 0.021], 1)[0]
+    return describing_conductance(offsets, curve, amplitude) - (core["g1"] + dc_slope)
+
+
+def growth_rate(core, amplitude, share):
+    """dA/dt over A, the envelope equation's right-hand side."""
+    return 0.5 * (net_conductance(core, amplitude, share) / core["c1"] - core["g2"] / core["c2"])
+
+
+def _interp_clamped(x, xs, ys):
+    order = np.argsort(xs)
+    return float(np.interp(x, np.asarray(xs)[order], np.asarray(ys)[order]))
+
+
+def _integrator_current(loop, held):
+    """Static integrator current against the held half difference, linear beyond the top point."""
+    held_points = np.asarray(loop["held"])
+    current = np.asarray(loop["integrator_a"])
+    order = np.argsort(held_points)
+    held_points, current = held_points[order], current[order]
+    if held > held_points[-1]:
+        slope = (current[-1] - current[-2]) / (held_points[-1] - held_points[-2])
+        return float(current[-1] + slope * (held - held_points[-1]))
+    return float(np.interp(held, held_points, current))
+
+
+def _detector_target(loop, v1_amplitude):
+    """Held half difference that the detector settles at for a V1 amplitude, a straight-line fit."""
+    slope, offset = np.polyfit(loop["v1_amplitude"], loop["held"], 1)
+    return max(slope * v1_amplitude + offset, 0.0)
+
+
+def simulate(parameters, itune, range_h, cycles):
+    """Envelope, detector, share and time at every step from the start of the supply ramp."""
+    core = _select(parameters["transfer"], itune, range_h)
+    loop = _select(parameters["loop"], itune, range_h)
+    period = 2 * math.pi / angular_frequency(parameters, itune, range_h)
+    step = period / STEPS
+    count = int(math.ceil(cycles * STEPS))
+
+    # states held until the first release, then the envelope runs with the integrator held at its preset
+    amplitude = 0.0
+    held = 0.0
+    charge = None
+    times, amplitudes, shares = [], [], []
+    for index in range(count):
+        t = index * step
+        if t >= loop["release_s"]:
+            if amplitude == 0.0:
+                amplitude = abs(loop["start_offset_v"])
+
+            # peak detector: the charger follows a rise within the step, the droop limits a fall
+            target = _detector_target(loop, core["buffer_gain"] * amplitude)
+            held = target if target > held else max(target, held - loop["droop_v_s"] * step)
+
+            # integrator: preset while held, then charge plus the proportional step on side2
+            side2 = _interp_clamped(held, loop["held"], loop["side2"])
+            if t < loop["release2_s"]:
+                charge = loop["preset_v"] - side2
+            else:
+                charge += _integrator_current(loop, held) / loop["integrator_f"] * step
+            control = charge + side2
+            if control < loop["low_clamp_v"] or control > loop["high_clamp_v"]:
+                control = min(max(control, loop["low_clamp_v"]), loop["high_clamp_v"])
+                charge = control - side2
+
+            share = _interp_clamped(control, loop["ctrl"], loop["ibt_share"])
+            amplitude *= math.exp(growth_rate(core, amplitude, share) * step)
+        else:
+            share = float("nan")
+        times.append(t)
+        amplitudes.append(core["buffer_gain"] * amplitude)
+        shares.append(share)
+    return np.array(times), np.array(amplitudes), np.array(shares), period
+
+
+def envelope(parameters, itune, range_h, cycles):
+    """Per-cycle amplitude of V1 from the start of the supply ramp, one value for each whole cycle."""
+    _, amplitudes, _, _ = simulate(parameters, itune, range_h, cycles)
+    whole = len(amplitudes) // STEPS
+    return amplitudes[:whole * STEPS].reshape(whole, STEPS).max(axis=1)
+
+
+def figures(parameters, itune, range_h, cycles=300):
+    """cycles90, overshoot and cycles_settle of the model's envelope, counted as the osc bench counts them."""
+    per_cycle = envelope(parameters, itune, range_h, cycles)
+    final = float(np.mean(per_cycle[-FINAL_CYCLES:]))
+    if not final > 0:
+        raise ModelError("the envelope never grows")
+    if abs(per_cycle[-1] / final - 1) > 0.01:
+        raise ModelError(f"the envelope has not settled after {cycles} cycles")
+    middles = np.arange(len(per_cycle)) + 0.5
+    reached = np.flatnonzero(per_cycle >= 0.9 * final)
+    index = reached[0]
+    if index == 0:
+        first = middles[0]
+    else:
+        share = (0.9 * final - per_cycle[index - 1]) / (per_cycle[index] - per_cycle[index - 1])
+        first = middles[index - 1] + share
+    outside = np.flatnonzero(np.abs(per_cycle / final - 1) > 0.1)
+    settle = float(middles[outside[-1]] + 1) if len(outside) else float(middles[0])
+    return {"cycles90": float(first), "overshoot": float(per_cycle.max() / final), "cycles_settle": settle,
+            "final_v": final}
