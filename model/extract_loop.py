@@ -24,8 +24,10 @@ SEGMENTS = ((0.6, 2), (0.9, 1), (1.0, 1), (1.1, 1), (1.4, 1), (1.0, 1))
 # cycles at the end of each segment that count as settled
 SETTLED_CYCLES = 10
 
-# extraction points of the command, as (ITUNE, range H)
-POINTS = ((0.5e-6, 0), (8e-6, 1), (32e-6, 1), (0.84e-6, 1), (10.5e-6, 1))
+# extraction points of the command, as (ITUNE, range H): the loop at the three start-up
+# currents, the core also near 200 kHz and 800 kHz of range H by the typical tuning law
+LOOP_POINTS = ((0.5e-6, 0), (8e-6, 1), (32e-6, 1))
+POINTS = LOOP_POINTS + ((0.84e-6, 1), (10.5e-6, 1))
 
 
 class ParameterError(Exception):
@@ -101,6 +103,8 @@ def read_transfer(folder, itune, range_h, found):
         "g2": found["zz_re"],
         "gm": found["yz_re"],
         "gx": -found["zy_re"],
+        "c12": found["yz_im"] / omega,
+        "c21": found["zy_im"] / omega,
         "buffer_gain": found["buffer_gain"],
         "offsets": offsets.tolist(),
         "shares": list(SHARES),
@@ -196,8 +200,9 @@ def read_loop(folder, vdd, itune, range_h, found):
         raise ParameterError("the detector hold does not fall after the step down")
     droop = 0.8 * (first - last) / max(below[0] - above[-1], period)
 
-    # steering: IBT share of the pair against ctrli over the closing ramp
-    ramp = (t >= found["sweep_start"]) & (t <= found["sweep_stop"])
+    # steering: IBT share of the pair against ctrli over the closing ramp, which rises from the low clamp
+    # one cycle after its start
+    ramp = (t >= found["sweep_start"] + period) & (t <= found["sweep_stop"])
     ctrl = steps[ramp, 13]
     ibt, ibl = steps[ramp, 15], steps[ramp, 17]
     grid = np.linspace(ctrl.min(), ctrl.max(), 25)
@@ -230,21 +235,28 @@ def noise_point(folder, header, netlist, vdd, itune, range_h):
             "current_y": found["noise_y"], "current_z": found["noise_z"]}
 
 
-def extract(folder, header, netlist, vdd, itunes):
-    """Block benches at every (ITUNE, range H) pair of itunes, as the sections loop, noise and transfer."""
+def extract(folder, header, netlist, vdd, itunes, loop_itunes=None):
+    """Block benches at every (ITUNE, range H) pair of itunes as the sections loop, noise and transfer,
+    the loop only at the pairs of loop_itunes when it is given."""
     folder = Path(folder)
+    itunes = [(float(itune), int(range_h)) for itune, range_h in itunes]
+    loop_itunes = itunes if loop_itunes is None else [(float(itune), int(range_h)) for itune, range_h in loop_itunes]
     parameters = {"loop": {"points": []}, "noise": {"points": []}, "transfer": {"points": []}}
     for itune, range_h in itunes:
         tag = f"{itune * 1e6:g}u_{'h' if range_h else 'l'}"
-        for section, point in (("transfer", transfer_point), ("noise", noise_point), ("loop", loop_point)):
+        sections = [("transfer", transfer_point), ("noise", noise_point)]
+        if (itune, range_h) in loop_itunes:
+            sections.append(("loop", loop_point))
+        for section, point in sections:
             parameters[section]["points"].append(point(folder / f"{section}_{tag}", header, netlist, vdd, itune,
-                                                       int(range_h)))
+                                                       range_h))
     validate(parameters)
     return parameters
 
 
 FIELDS = {
-    "transfer": ("itune", "range_h", "x_v", "vref_v", "c1", "c2", "g1", "g2", "gm", "gx", "buffer_gain"),
+    "transfer": ("itune", "range_h", "x_v", "vref_v", "c1", "c2", "c12", "c21", "g1", "g2", "gm", "gx",
+                 "buffer_gain"),
     "noise": ("itune", "range_h", "frequency", "current_y", "current_z"),
     "loop": ("itune", "range_h", "release_s", "release2_s", "preset_v", "start_offset_v", "low_clamp_v",
              "high_clamp_v", "integrator_f", "droop_v_s"),
@@ -287,8 +299,9 @@ def validate(parameters):
                     raise ParameterError("transfer.y_from_y is missing or not finite")
             if section == "loop" and len(point["held"]) != len(point["integrator_a"]):
                 raise ParameterError("loop.held and loop.integrator_a differ in length")
-    keys = [{(point["itune"], point["range_h"]) for point in parameters[section]["points"]} for section in FIELDS]
-    if not keys[0] == keys[1] == keys[2]:
+    keys = {section: {(point["itune"], point["range_h"]) for point in parameters[section]["points"]}
+            for section in FIELDS}
+    if keys["noise"] != keys["transfer"] or not keys["loop"] <= keys["transfer"]:
         raise ParameterError("the sections hold different points")
     return parameters
 
@@ -303,7 +316,8 @@ def _environment(name):
 def main():
     folder = Path(_environment("DIR"))
     vdd = float(_environment("VDD"))
-    parameters = extract(folder, Path(_environment("HEADER")), Path(_environment("NETLIST")), vdd, POINTS)
+    parameters = extract(folder, Path(_environment("HEADER")), Path(_environment("NETLIST")), vdd, POINTS,
+                         LOOP_POINTS)
     (folder / "loop_parameters.json").write_text(json.dumps(parameters, indent=1))
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"extract_cpu_s = {used.ru_utime + used.ru_stime:.4g}")

@@ -13,6 +13,10 @@ where G(A) = (1 / (pi A)) * integral over one cycle of i_y(A cos t) cos t dt is 
 conductance that the core drives into Y (amplitude pair less loss pair less the node losses).
 The steering share of IBT sets G, the integrator sets the share, and the peak detector feeds the
 integrator. The equation holds while the growth per cycle is small against one.
+
+The small lags of the conveyor's copy and the OTA (the quadrature parts of gm and 1/Rx) add a growth of
+the same size as the node losses, so the rate at an even split and small amplitude is taken from the
+eigenvalue of the measured two-port, and G(A) adds only its change from there.
 """
 
 import math
@@ -24,6 +28,9 @@ STEPS = 16
 
 # cycles that set the final amplitude
 FINAL_CYCLES = 20
+
+# amplitude taken as small signal
+SMALL = 1e-3
 
 
 class ModelError(Exception):
@@ -85,9 +92,20 @@ def net_conductance(core, amplitude, share):
     return describing_conductance(offsets, curve, amplitude) - (core["g1"] + dc_slope)
 
 
+def small_signal_rate(core):
+    """Real part of the natural frequency of (G + s C) v = 0 for the two-port measured at an even split."""
+    conductance = np.array([[core["g1"], core["gm"]], [-core["gx"], core["g2"]]])
+    capacitance = np.array([[core["c1"], core["c12"]], [core["c21"], core["c2"]]])
+    roots = np.linalg.eigvals(-np.linalg.solve(capacitance, conductance))
+    if np.all(np.abs(roots.imag) == 0):
+        raise ModelError("the measured two-port does not oscillate")
+    return float(roots.real.max())
+
+
 def growth_rate(core, amplitude, share):
     """dA/dt over A, the envelope equation's right-hand side."""
-    return 0.5 * (net_conductance(core, amplitude, share) / core["c1"] - core["g2"] / core["c2"])
+    change = net_conductance(core, amplitude, share) - net_conductance(core, SMALL, 0.5)
+    return small_signal_rate(core) + 0.5 * change / core["c1"]
 
 
 def _interp_clamped(x, xs, ys):
@@ -184,3 +202,20 @@ def figures(parameters, itune, range_h, cycles=300):
     settle = float(middles[outside[-1]] + 1) if len(outside) else float(middles[0])
     return {"cycles90": float(first), "overshoot": float(per_cycle.max() / final), "cycles_settle": settle,
             "final_v": final}
+
+
+def balance_amplitude(parameters, itune, range_h):
+    """Amplitude at Y where the integrator current is zero, through the detector line and the buffer."""
+    core = _select(parameters["transfer"], itune, range_h)
+    loop = _select(parameters["loop"], itune, range_h)
+    held = np.asarray(loop["held"])
+    current = np.asarray(loop["integrator_a"])
+    order = np.argsort(held)
+    held, current = held[order], current[order]
+    rising = np.flatnonzero((current[:-1] <= 0) & (current[1:] > 0))
+    if len(rising) == 0:
+        raise ModelError("the integrator current never changes sign")
+    index = rising[-1]
+    balance = held[index] - current[index] * (held[index + 1] - held[index]) / (current[index + 1] - current[index])
+    slope, offset = np.polyfit(loop["v1_amplitude"], loop["held"], 1)
+    return float((balance - offset) / slope / core["buffer_gain"])

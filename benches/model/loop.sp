@@ -79,7 +79,7 @@ ezrest z 0 vref 0 1
 * ctrlo held through rhold for the integrator current, free when rhold is large
 vctrlo hold_source 0 {vdd / 2}
 rhold hold_source ctrlo 1g
-vctrli ctrli 0 pwl(0 {vdd / 2} {t7} {vdd / 2} {tsweep} {vdd * 24 / 36})
+vctrli ctrli 0 pwl(0 {vdd / 2} {t7} {vdd / 2} {t7 + tperiod} {vdd * 14 / 36} {tsweep} {vdd * 24 / 36})
 
 .control
 echo "sine_start = $&sine_start"

@@ -1,0 +1,194 @@
+import copy
+import math
+
+import numpy as np
+import pytest
+
+from model import extract_loop, noise, settling, spectrum
+from model.extract_loop import ParameterError
+
+BOLTZMANN = 1.380649e-23
+
+
+def linear_core(negative=2e-6, capacitance=10e-12, gm=40e-6, gx=40e-6, steering=0.0):
+    """Two-port of an ideal two-integrator loop whose Y node drives negative + steering (share - 0.5)."""
+    offsets = np.linspace(-0.16, 0.16, 33)
+    shares = [0.0, 0.5, 1.0]
+    return {
+        "itune": 8e-6, "range_h": 1, "x_v": 0.79, "vref_v": 0.79,
+        "c1": capacitance, "c2": capacitance, "c12": 0.0, "c21": 0.0,
+        "g1": -negative, "g2": 0.0, "gm": gm, "gx": gx, "buffer_gain": 1.0,
+        "offsets": offsets.tolist(), "shares": shares,
+        "y_from_y": [((negative + steering * (share - 0.5)) * offsets).tolist() for share in shares],
+        "z_from_y": (gx * offsets).tolist(),
+        "y_from_z": (-gm * offsets).tolist(),
+        "z_from_z": np.zeros_like(offsets).tolist(),
+    }
+
+
+def loop_point(gain=1.0, reference=0.1, transconductance=0.0, proportional=0.0):
+    """Detector held = gain V1, integrator current transconductance (held - reference), share 1 - ctrl."""
+    v1 = np.array([0.06, 0.09, 0.1, 0.11, 0.14])
+    held = gain * v1
+    return {
+        "itune": 8e-6, "range_h": 1, "release_s": 2e-6, "release2_s": 4e-6, "preset_v": 0.5,
+        "start_offset_v": 0.02, "low_clamp_v": 0.0, "high_clamp_v": 1.0,
+        "v1_amplitude": v1.tolist(), "held": held.tolist(),
+        "side2": (0.3 + proportional * (held - reference)).tolist(),
+        "integrator_a": (transconductance * (held - reference)).tolist(),
+        "integrator_f": 10e-12, "droop_v_s": 1e4,
+        "ctrl": [0.0, 1.0], "ibt_share": [1.0, 0.0],
+    }
+
+
+def parameters_with(core, loop):
+    return {"transfer": {"points": [core]}, "loop": {"points": [loop]},
+            "noise": {"points": [{"itune": core["itune"], "range_h": core["range_h"], "frequency": 640e3,
+                                  "current_y": 5e-12, "current_z": 3e-12}]}}
+
+
+# envelope
+
+def test_small_signal_rate_is_conductance_over_twice_capacitance():
+    core = linear_core(negative=2e-6, capacitance=10e-12)
+    assert settling.small_signal_rate(core) == pytest.approx(2e-6 / (2 * 10e-12), rel=1e-6)
+
+
+def test_describing_conductance_of_a_line_is_its_slope():
+    offsets = np.linspace(-0.2, 0.2, 41)
+    assert settling.describing_conductance(offsets, 3e-6 * offsets, 0.1) == pytest.approx(3e-6, rel=1e-9)
+
+
+def test_envelope_grows_with_constant_conductance():
+    negative, capacitance = 0.5e-6, 10e-12
+    parameters = parameters_with(linear_core(negative, capacitance), loop_point())
+    t, amplitude, _, period = settling.simulate(parameters, 8e-6, 1, 30)
+    running = t >= 2e-6
+    expected = 0.02 * np.exp(negative / (2 * capacitance) * (t[running] - t[running][0]))
+    assert amplitude[running] / amplitude[running][0] == pytest.approx(expected / 0.02, rel=1e-3)
+
+
+def test_envelope_halves_its_growth_for_twice_the_capacitance():
+    first = parameters_with(linear_core(1e-6, 10e-12), loop_point())
+    second = parameters_with(linear_core(1e-6, 20e-12), loop_point())
+    core = settling._select(first["transfer"], 8e-6, 1)
+    other = settling._select(second["transfer"], 8e-6, 1)
+    assert settling.growth_rate(core, 0.05, 0.5) == pytest.approx(2 * settling.growth_rate(other, 0.05, 0.5))
+
+
+@pytest.mark.parametrize("gain", [0.8, 1.0, 1.25])
+def test_loop_settles_where_the_detector_meets_the_reference(gain):
+    core = linear_core(negative=0.0, steering=8e-6)
+    loop = loop_point(gain=gain, reference=0.1, transconductance=2e-8, proportional=0.5)
+    parameters = parameters_with(core, loop)
+    result = settling.figures(parameters, 8e-6, 1, cycles=1500)
+    assert result["final_v"] == pytest.approx(0.1 / gain, rel=0.01)
+    assert settling.balance_amplitude(parameters, 8e-6, 1) == pytest.approx(0.1 / gain, rel=1e-6)
+
+
+def test_figures_refuse_an_envelope_that_never_settles():
+    parameters = parameters_with(linear_core(negative=-1e-6), loop_point())
+    with pytest.raises(settling.ModelError):
+        settling.figures(parameters, 8e-6, 1, cycles=40)
+
+
+# noise
+
+def test_phase_noise_of_a_resonator_matches_leeson():
+    resistance, capacitance, amplitude, f0, offset = 10e3, 10e-12, 0.1, 1e6, 10e3
+    temperature = 300.0
+    density = math.sqrt(4 * BOLTZMANN * temperature / resistance)
+    power = amplitude ** 2 / (2 * resistance)
+    quality = 2 * math.pi * f0 * resistance * capacitance
+    leeson = 2 * BOLTZMANN * temperature / power * (f0 / (2 * quality * offset)) ** 2
+    assert noise.phase_noise(density, capacitance, amplitude, offset) == pytest.approx(leeson, rel=1e-9)
+
+
+def test_phase_noise_falls_20_db_a_decade_and_6_db_for_twice_the_amplitude():
+    near = noise.phase_noise(5e-12, 10e-12, 0.1, 1e3)
+    assert 10 * math.log10(near / noise.phase_noise(5e-12, 10e-12, 0.1, 1e4)) == pytest.approx(20)
+    assert 10 * math.log10(near / noise.phase_noise(5e-12, 10e-12, 0.2, 1e3)) == pytest.approx(6.0206, abs=1e-3)
+
+
+def test_dbc_hz_adds_both_nodes():
+    core = linear_core(negative=0.0, steering=8e-6)
+    parameters = parameters_with(core, loop_point(transconductance=2e-8))
+    expected = (noise.phase_noise(5e-12, 10e-12, 0.1, 10e3) + noise.phase_noise(3e-12, 10e-12, 0.1, 10e3))
+    assert noise.dbc_hz(parameters, 8e-6, 1) == pytest.approx(10 * math.log10(expected), abs=0.01)
+
+
+# spectrum
+
+def test_static_cubic_gives_its_third_harmonic():
+    first, third, amplitude = 1.0, 0.5, 0.1
+    curve = np.polynomial.Polynomial([0, first, 0, third])
+    sizes = spectrum.static_harmonics(curve, amplitude)
+    assert sizes[3] == pytest.approx(100 * third * amplitude ** 2 / (4 * first), rel=0.02)
+    assert sizes[2] < 1e-9
+
+
+def test_pure_loop_gives_no_distortion():
+    core = linear_core(negative=0.0, steering=8e-6)
+    parameters = parameters_with(core, loop_point(transconductance=2e-8))
+    result = spectrum.harmonics(parameters, 8e-6, 1, cycles=60)
+    assert result["thd_pct"] < 0.01
+    assert result["amplitude_v"] == pytest.approx(0.1, rel=1e-6)
+
+
+def test_cubic_conveyor_reaches_v1():
+    core = linear_core(negative=0.0, steering=8e-6)
+    offsets = np.asarray(core["offsets"])
+    core["z_from_y"] = (core["gx"] * (offsets - 4 * offsets ** 3)).tolist()
+    parameters = parameters_with(core, loop_point(transconductance=2e-8))
+    result = spectrum.harmonics(parameters, 8e-6, 1, cycles=200)
+
+    # 1 % of HD3 in the Z current reaches V1 at 1/8 through the two integrators
+    assert result["sizes_pct"][3] == pytest.approx(1 / 8, rel=0.2)
+    assert result["sizes_pct"][2] < 0.02
+
+
+# parameter sections
+
+def good_parameters():
+    return parameters_with(linear_core(), loop_point(transconductance=2e-8))
+
+
+def test_good_parameters_pass():
+    extract_loop.validate(good_parameters())
+
+
+@pytest.mark.parametrize("damage", [
+    lambda p: p.pop("loop"),
+    lambda p: p["noise"].update(points=[]),
+    lambda p: p["transfer"]["points"][0].pop("gm"),
+    lambda p: p["transfer"]["points"][0].update(c1=float("nan")),
+    lambda p: p["transfer"]["points"][0].update(c2=-1e-12),
+    lambda p: p["loop"]["points"][0].update(droop_v_s=float("inf")),
+    lambda p: p["loop"]["points"][0].update(integrator_a=[0.0]),
+    lambda p: p["loop"]["points"][0].update(range_h=2),
+    lambda p: p["transfer"]["points"][0].update(y_from_y=[[0.0] * 33]),
+    lambda p: p["noise"]["points"][0].update(itune=1e-6),
+])
+def test_bad_parameters_raise(damage):
+    parameters = copy.deepcopy(good_parameters())
+    damage(parameters)
+    with pytest.raises(ParameterError):
+        extract_loop.validate(parameters)
+
+
+def test_truncated_or_garbled_records_raise(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text("".join(f"{k} {k * 2} {k} {k * 3}\n" for k in range(5)))
+    assert extract_loop.read_columns(good, 2, 5).shape == (5, 4)
+    with pytest.raises(ParameterError):
+        extract_loop.read_columns(good, 2, 6)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0 1 0 2\n1 x 1 3\n")
+    with pytest.raises(ParameterError):
+        extract_loop.read_columns(garbled, 2, None)
+    short = tmp_path / "short.txt"
+    short.write_text("0 1 0\n")
+    with pytest.raises(ParameterError):
+        extract_loop.read_columns(short, 2, None)
+    with pytest.raises(ParameterError):
+        extract_loop.read_columns(tmp_path / "missing.txt", 2, None)
