@@ -518,3 +518,34 @@ three tt seeds only. The osc runs at the other corners were made for the startup
 overshoot and settling went unjudged. Both rows now list the five corners. In the CI run of
 commit 0fe22f0 those runs read overshoot 1.00 to 1.21 (ss_hot, sample 3) and settle 19.3 to
 64.4 cycles.
+
+Growth of the envelope from the node losses alone
+-------------------------------------------------
+
+The first envelope model took its growth from the in-phase conductances alone, (G/C1 - Gz/C2)/2.
+At an even split of IBA it then read -0.14 neper a cycle at ITUNE 8 uA range H, and the model
+balanced near an IBT share of 0.56 while the transistors balance near 4 mV above VDD/2 on CTRLI,
+a share just under one half. The quadrature parts of gm and 1/Rx (the lags of the Z copy and
+the OTA, about 1.1 and 1.8 uS against 42 and 44 uS at 690 kHz) add a growth of +0.19 neper a
+cycle. Fix: the model takes the growth at an even split from the natural frequency of the whole
+measured two-port, (G + s C) v = 0, which gives +0.05 neper a cycle there, and adds only the
+change of the describing-function conductance at Y with share and amplitude.
+
+Integrator current read on a held CTRLO
+---------------------------------------
+
+With CTRLO held by a source in the opened loop bench, the current into CTRLO read +31 nA at an
+amplitude of 0.6 of the reference at ITUNE 8 uA, the wrong sign for a low amplitude. The current
+was the displacement current of the integrator capacitor, whose bottom plate (side2) was still
+charging from power-up with a time constant of tens of cycles. Fix: the extraction fits the
+per-cycle current of every segment as a static current plus C dv(side2)/dt with one shared
+capacitance, and the segments near balance come first so that they fix the capacitance.
+
+Operating point of the amplitude loop in dc sweeps
+--------------------------------------------------
+
+A nested dc sweep of Y and CTRLI on the macro with its amplitude loop took 3.9 CPU minutes for
+369 points, because every point needed dynamic gmin stepping through the loop's holds and timer
+nodes. Fix: the transfer and noise benches leave the amplitude loop out and split IBA between
+IBT and IBL with two sinks. The steering pair's own split against CTRLI is read from a ramp in
+the loop bench.

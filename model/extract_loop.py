@@ -19,7 +19,10 @@ SHARES = (0.0, 0.5, 1.0)
 SWEEP_POINTS = 33
 
 # the amplitude segments of loop.sp, relative to VDD/18 at V1, and their lengths in segments
-SEGMENTS = ((0.6, 2), (0.9, 1), (1.0, 1), (1.1, 1), (1.4, 1), (1.0, 1))
+SEGMENTS = ((1.0, 2), (0.9, 1), (1.1, 1), (1.4, 1), (1.0, 1), (0.6, 3))
+
+# the segment that steps down from 1.4, where the droop is read
+DROOP_SEGMENT = 4
 
 # cycles at the end of each segment that count as settled
 SETTLED_CYCLES = 10
@@ -188,10 +191,9 @@ def read_loop(folder, vdd, itune, range_h, found):
     solution = np.linalg.lstsq(design, np.array(currents), rcond=None)[0]
     static, cint = solution[:-1], solution[-1]
 
-    # droop: the held half difference after the last step down, 90 % to 10 % of its fall
-    begin = boundaries[-2]
-    fall = (t >= begin) & (t < boundaries[-1])
-    first, last = detector[-2][1], detector[-1][1]
+    # droop: the held half difference after the step down, 90 % to 10 % of its fall
+    fall = (t >= boundaries[DROOP_SEGMENT]) & (t < boundaries[DROOP_SEGMENT + 1])
+    first, last = detector[DROOP_SEGMENT - 1][1], detector[DROOP_SEGMENT][1]
     high = first - 0.1 * (first - last)
     low = last + 0.1 * (first - last)
     above = t[fall][half[fall] > high]
@@ -207,6 +209,9 @@ def read_loop(folder, vdd, itune, range_h, found):
     ibt, ibl = steps[ramp, 15], steps[ramp, 17]
     grid = np.linspace(ctrl.min(), ctrl.max(), 25)
     share = np.interp(grid, ctrl, ibt / (ibt + ibl))
+
+    # the first segment carries side2's charge from power-up, so it serves the fit alone
+    detector, static = detector[1:], static[1:]
 
     return {
         "itune": itune,

@@ -113,12 +113,32 @@ def _interp_clamped(x, xs, ys):
     return float(np.interp(x, np.asarray(xs)[order], np.asarray(ys)[order]))
 
 
+def rising(values):
+    """Least-squares non-decreasing sequence (pool adjacent violators)."""
+    blocks = []
+    for value in values:
+        blocks.append([float(value), 1])
+        while len(blocks) > 1 and blocks[-2][0] > blocks[-1][0]:
+            value, count = blocks.pop()
+            blocks[-1] = [(blocks[-1][0] * blocks[-1][1] + value * count) / (blocks[-1][1] + count),
+                          blocks[-1][1] + count]
+    return np.concatenate([[value] * count for value, count in blocks])
+
+
+def integrator_table(loop):
+    """Held half difference and static integrator current, sorted, with the current made to rise.
+
+    The static currents near balance are a few hundred picoamps read beside a displacement current
+    ten times larger, so a reading that falls against its neighbours is pooled with them.
+    """
+    held_points = np.asarray(loop["held"])
+    order = np.argsort(held_points)
+    return held_points[order], rising(np.asarray(loop["integrator_a"])[order])
+
+
 def _integrator_current(loop, held):
     """Static integrator current against the held half difference, linear beyond the top point."""
-    held_points = np.asarray(loop["held"])
-    current = np.asarray(loop["integrator_a"])
-    order = np.argsort(held_points)
-    held_points, current = held_points[order], current[order]
+    held_points, current = integrator_table(loop)
     if held > held_points[-1]:
         slope = (current[-1] - current[-2]) / (held_points[-1] - held_points[-2])
         return float(current[-1] + slope * (held - held_points[-1]))
@@ -208,14 +228,11 @@ def balance_amplitude(parameters, itune, range_h):
     """Amplitude at Y where the integrator current is zero, through the detector line and the buffer."""
     core = _select(parameters["transfer"], itune, range_h)
     loop = _select(parameters["loop"], itune, range_h)
-    held = np.asarray(loop["held"])
-    current = np.asarray(loop["integrator_a"])
-    order = np.argsort(held)
-    held, current = held[order], current[order]
-    rising = np.flatnonzero((current[:-1] <= 0) & (current[1:] > 0))
-    if len(rising) == 0:
+    held, current = integrator_table(loop)
+    crossing = np.flatnonzero((current[:-1] <= 0) & (current[1:] > 0))
+    if len(crossing) == 0:
         raise ModelError("the integrator current never changes sign")
-    index = rising[-1]
+    index = crossing[-1]
     balance = held[index] - current[index] * (held[index + 1] - held[index]) / (current[index + 1] - current[index])
     slope, offset = np.polyfit(loop["v1_amplitude"], loop["held"], 1)
     return float((balance - offset) / slope / core["buffer_gain"])

@@ -6,8 +6,10 @@ i(v) is the sum of the swept dc curves (the core's current into Y against Y - X 
 IBT share, the OTA's current into Y against Z - VREF, and the conveyor's copy into Z against
 Y - X, with the loss at Z), each fitted by a Chebyshev series. C is the measured two-port
 capacitance, and G_ac - G_dc puts back the small-signal terms that the dc curves miss. The
-IBT share is held where the envelope equation balances at the settled amplitude, so the
-amplitude stays there while the loop's own integrator, far slower than a cycle, is left out.
+IBT share is held fixed, so the loop's own integrator, far slower than a cycle, is left out.
+It starts where the envelope equation balances at the settled amplitude and is then moved by
+a few short runs until the amplitude no longer drifts, because the compression of the
+conveyor and the OTA also moves the balance.
 """
 
 import math
@@ -24,6 +26,15 @@ DEGREE = 9
 HIGHEST = 9
 FFT_CYCLES = 16
 POINTS_A_CYCLE = 128
+
+# cycles between rescales of the amplitude
+CHUNK = 20
+
+# short runs that find the share which holds the amplitude
+DRIFT_CYCLES = 24
+STEP_LIMIT = 0.02
+DRIFT_LIMIT = 1e-5
+SECANT_STEPS = 6
 
 
 def fit(offsets, current):
@@ -55,8 +66,8 @@ def balanced_share(core, amplitude):
     return brentq(rate, 0.0, 1.0, xtol=1e-9)
 
 
-def waveform(core, amplitude, cycles, angular):
-    """Time and v1 over the last cycles of a run of cycles from v1 = amplitude."""
+def waveform(core, amplitude, cycles, angular, share=None, keep=None):
+    """Time and v1 over the last cycles of a run of cycles from v1 = amplitude, at an IBT share."""
     offsets = np.asarray(core["offsets"])
     shares = np.asarray(core["shares"])
     curves = np.asarray(core["y_from_y"])
@@ -71,7 +82,7 @@ def waveform(core, amplitude, cycles, angular):
     extra = np.array([[core["g1"] + _dc_slope(middle), core["gm"] + _dc_slope(y_from_z)],
                       [-core["gx"] + _dc_slope(z_from_y), core["g2"] + _dc_slope(z_from_z)]])
     inverse = np.linalg.inv(np.array([[core["c1"], core["c12"]], [core["c21"], core["c2"]]]))
-    share = balanced_share(core, amplitude)
+    share = balanced_share(core, amplitude) if share is None else share
 
     def y_current(v1, share):
         index = min(max(np.searchsorted(shares, share) - 1, 0), len(shares) - 2)
@@ -87,15 +98,57 @@ def waveform(core, amplitude, cycles, angular):
         return inverse @ currents
 
     period = 2 * math.pi / angular
-    stop = cycles * period
-    # two cycles more than the transform, because its window starts at a crossing
-    kept = FFT_CYCLES + 2
-    grid = stop - kept * period + np.arange(kept * POINTS_A_CYCLE + 1) * period / POINTS_A_CYCLE
-    solution = solve_ivp(slope, (0.0, stop), [amplitude, 0.0], method="DOP853", t_eval=grid,
-                         rtol=1e-9, atol=1e-12 * max(amplitude, 1e-3), max_step=period / 8)
+    kept = min(FFT_CYCLES + 2, cycles) if keep is None else keep
+
+    # Runs of CHUNK cycles, each rescaled to the amplitude at its start, because at some
+    # currents the balance is unstable and the amplitude would leave it within the run. The
+    # last kept cycles run free and are sampled for the transform.
+    state = np.array([amplitude, 0.0])
+    done = 0
+    while cycles - done > kept:
+        length = min(CHUNK, cycles - done - kept)
+        grid = np.linspace((done + length - 1) * period, (done + length) * period, POINTS_A_CYCLE + 1)
+        solution = _solve(slope, done * period, (done + length) * period, state, grid, amplitude, period)
+        state = solution.y[:, -1] * amplitude / np.abs(solution.y[0]).max()
+        done += length
+    grid = np.linspace(done * period, (done + kept) * period, kept * POINTS_A_CYCLE + 1)
+    solution = _solve(slope, done * period, (done + kept) * period, state, grid, amplitude, period)
+    return solution.t, solution.y[0]
+
+
+def _solve(slope, begin, end, state, grid, amplitude, period):
+    solution = solve_ivp(slope, (begin, end), state, method="DOP853", t_eval=grid, rtol=1e-9,
+                         atol=1e-12 * max(amplitude, 1e-3), max_step=period / 8)
     if not solution.success:
         raise settling.ModelError(f"the two-state equation failed: {solution.message}")
-    return solution.t, solution.y[0]
+    return solution
+
+
+def drift(core, amplitude, angular, share):
+    """Growth of the amplitude in neper a cycle over a short run at a fixed share."""
+    t, v1 = waveform(core, amplitude, DRIFT_CYCLES, angular, share, keep=DRIFT_CYCLES)
+    cycles = (len(t) - 1) // POINTS_A_CYCLE
+    peaks = np.abs(v1[:cycles * POINTS_A_CYCLE]).reshape(cycles, POINTS_A_CYCLE).max(axis=1)
+    early, late = peaks[4:8], peaks[-4:]
+    return math.log(np.mean(late) / np.mean(early)) / (cycles - 8)
+
+
+def settled_share(core, amplitude, angular):
+    """IBT share at which the two-state equation holds its amplitude, by the secant method."""
+    first = balanced_share(core, amplitude)
+    second = first + 0.005
+    rates = [drift(core, amplitude, angular, first), drift(core, amplitude, angular, second)]
+    for _ in range(SECANT_STEPS):
+        if abs(rates[-1]) < DRIFT_LIMIT:
+            break
+        if rates[-1] == rates[-2]:
+            raise settling.ModelError("the amplitude drift does not move with the share")
+        step = -rates[-1] * (second - first) / (rates[-1] - rates[-2])
+        first, second = second, second + min(max(step, -STEP_LIMIT), STEP_LIMIT)
+        rates.append(drift(core, amplitude, angular, second))
+    if abs(rates[-1]) >= DRIFT_LIMIT:
+        raise settling.ModelError(f"the amplitude still drifts {rates[-1]:.2g} neper a cycle")
+    return second
 
 
 def harmonics(parameters, itune, range_h, cycles=400):
@@ -103,7 +156,8 @@ def harmonics(parameters, itune, range_h, cycles=400):
     core = settling._select(parameters["transfer"], itune, range_h)
     amplitude = settling.balance_amplitude(parameters, itune, range_h)
     angular = settling.angular_frequency(parameters, itune, range_h)
-    t, v1 = waveform(core, amplitude, cycles, angular)
+    share = settled_share(core, amplitude, angular)
+    t, v1 = waveform(core, amplitude, cycles, angular, share)
     sizes = measure.harmonic_sizes(t, v1, FFT_CYCLES, HIGHEST)
     return {"sizes_pct": sizes.tolist(), "thd_pct": measure.thd(t, v1, FFT_CYCLES),
             "amplitude_v": core["buffer_gain"] * amplitude}

@@ -17,11 +17,13 @@ piazza-sine amplitude loop opened at ctrlo, from power-up, with a stepped sine o
 
 * sine amplitudes at y, relative to VDD/18 over a follower gain of 0.98
 * The first segment is twice as long, because side2 charges under the held integrator
-* capacitor from power-up. The last one steps down, for the droop.
+* capacitor from power-up. The fifth steps down, for the droop, and the small amplitude comes
+* last and three segments long, so that the steps near balance fix the integrator capacitance
+* and side2 comes close to its level before the end.
 .param aref={vdd / 18 / 0.98}
-.param a1={0.6 * aref} a2={0.9 * aref} a3={aref} a4={1.1 * aref} a5={1.4 * aref} a6={aref}
+.param a1={aref} a2={0.9 * aref} a3={1.1 * aref} a4={1.4 * aref} a5={aref} a6={0.6 * aref}
 .param t1={tsine} t2={tsine + 2 * tsegment} t3={tsine + 3 * tsegment} t4={tsine + 4 * tsegment}
-.param t5={tsine + 5 * tsegment} t6={tsine + 6 * tsegment} t7={tsine + 7 * tsegment}
+.param t5={tsine + 5 * tsegment} t6={tsine + 6 * tsegment} t7={tsine + 9 * tsegment}
 
 * ctrli swept over the steering window after the amplitude segments
 .param tsweep={t7 + 10 * tperiod}
