@@ -1,5 +1,5 @@
 Design failures
-===============
+
 
 Each entry gives what failed, its cause and the fix. Figures are from the schematic at the
 typical corner unless an entry says otherwise.
@@ -431,15 +431,15 @@ most 1.20 over the five corners and three seeds (ss_hot, sample 3). The 9 pF ran
 capacitor of the next entry slows the catch-up after the hold and took that seed to 1.35, and
 2 mV more on the preset brought it back. The fix reads:
 
-========  =======  ====================  ==============
+
 Corner    Nominal  Three seeds, largest  Settle, cycles
-========  =======  ====================  ==============
+
 tt        1.000    1.005                 21.3 to 42.4
 ss_cold   1.000    1.000                 19.3 to 47.2
 ss_hot    1.034    1.212 (sample 3)      22.4 to 43.4
 ff_cold   1.000    1.000                 45.9 to 58.3
 ff_hot    1.000    1.000                 55.2 to 64.7
-========  =======  ====================  ==============
+
 
 The raised preset works against the low end of range H. At ITUNE 0.84 uA and ss_cold (150 kHz,
 the thd trim point) the balance sits about 6 mV below VDD/2, so the envelope decays while CTRLO
@@ -457,15 +457,15 @@ side load's gm and rises with ITUNE. The range H integrator capacitor is now 9 p
 6 pF, which lowers that zero by a third, and the range L capacitor that joins it is 3 pF, so range
 L keeps 12 pF. The margin reads:
 
-========  ===========  =====================  ==================
+
 Corner    6 pF, deg    9 pF, deg              Crossover, kHz
-========  ===========  =====================  ==================
+
 tt        56.5         61.2                   73.9
 ss_cold   86.1         91.2                   58.5
 ss_hot    62.7         67.5                   52.0
 ff_cold   41.9         47.0                   91.1
 ff_hot    52.1         57.3                   72.5
-========  ===========  =====================  ==================
+
 
 The 6 pF column is from the CI run of commit ffa3db9. The slower integrator costs start-up
 margin at ITUNE 8 uA (see the entry above) and lengthens the settling there by about 20 cycles
@@ -546,3 +546,34 @@ Fed with the small-signal Rx and gm of the extracted core, the model ran 4.1 % s
 100 mV of Y swing is 10 to 12 % above its small-signal value, gm about 1 % (``swing`` deck). Fix:
 the model takes Rx and gm from the swing deck at the Y and Z amplitudes that the transistor run
 reaches, which brings the error to 0.95 % or less at tt (model bench).
+
+Growth of the envelope from the node losses alone
+-------------------------------------------------
+
+The first envelope model took its growth from the in-phase conductances alone, (G/C1 - Gz/C2)/2.
+At an even split of IBA it then read -0.14 neper a cycle at ITUNE 8 uA range H, and the model
+balanced near an IBT share of 0.56 while the transistors balance near 4 mV above VDD/2 on CTRLI,
+a share just under one half. The quadrature parts of gm and 1/Rx (the lags of the Z copy and
+the OTA, about 1.1 and 1.8 uS against 42 and 44 uS at 690 kHz) add a growth of +0.19 neper a
+cycle. Fix: the model takes the growth at an even split from the natural frequency of the whole
+measured two-port, (G + s C) v = 0, which gives +0.05 neper a cycle there, and adds only the
+change of the describing-function conductance at Y with share and amplitude.
+
+Integrator current read on a held CTRLO
+---------------------------------------
+
+With CTRLO held by a source in the opened loop bench, the current into CTRLO read +31 nA at an
+amplitude of 0.6 of the reference at ITUNE 8 uA, the wrong sign for a low amplitude. The current
+was the displacement current of the integrator capacitor, whose bottom plate (side2) was still
+charging from power-up with a time constant of tens of cycles. Fix: the extraction fits the
+per-cycle current of every segment as a static current plus C dv(side2)/dt with one shared
+capacitance, and the segments near balance come first so that they fix the capacitance.
+
+Operating point of the amplitude loop in dc sweeps
+--------------------------------------------------
+
+A nested dc sweep of Y and CTRLI on the macro with its amplitude loop took 3.9 CPU minutes for
+369 points, because every point needed dynamic gmin stepping through the loop's holds and timer
+nodes. Fix: the transfer and noise benches leave the amplitude loop out and split IBA between
+IBT and IBL with two sinks. The steering pair's own split against CTRLI is read from a ramp in
+the loop bench.
