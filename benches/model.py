@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import extract_core, frequency, parameters, quadrature  # noqa: E402
+from model import extract_core, extract_loop, frequency, noise, parameters, quadrature  # noqa: E402
 from sine import measure, spice  # noqa: E402
 
 OSCILLATOR = ROOT / "benches" / "model" / "oscillator.sp"
@@ -22,6 +22,12 @@ POINTS_PER_CYCLE = 40
 MEASURED_CYCLES = 10
 
 QUADRATURE_HZ = 800e3
+
+# noise estimate at the main operating point, read beside the top of range H
+NOISE_ITUNE = 8e-6
+NOISE_ITUNES = (8e-6, 32e-6)
+NOISE_RANGE_H = 1
+NOISE_OFFSET_HZ = 10e3
 
 
 class BenchError(Exception):
@@ -56,6 +62,12 @@ def main(blocks_only):
 
     # block benches and the parameter file
     sections = extract_core.extract(folder / "blocks", header, netlist, vdd)
+    points = [extract_loop.noise_point(folder / "blocks" / f"noise_{itune * 1e6:g}u", header, netlist, vdd, itune,
+                                       NOISE_RANGE_H) for itune in NOISE_ITUNES]
+    sections["noise_h" if NOISE_RANGE_H else "noise_l"] = {
+        "itune_a": list(NOISE_ITUNES), "frequency_hz": [point["frequency"] for point in points],
+        "current_y_a": [point["current_y"] for point in points],
+        "current_z_a": [point["current_z"] for point in points]}
     values = {"corner": environment("CORNER"), "vdd": vdd, **sections}
     parameters.write(folder / "parameters.json", values)
     values = parameters.read(folder / "parameters.json")
@@ -95,6 +107,14 @@ def main(blocks_only):
     report("quad_phase_err_deg", point["phase_err_deg"])
     report("quad_ratio", point["ratio"])
 
+    # ngspice has no periodic noise analysis, so this figure is an estimate
+    print("note: noise_dbc_hz is an estimate from .noise on the opened loop at ITUNE 8 uA, range H, "
+          "10 kHz offset", flush=True)
+    report("noise_y_pa_rthz", values["noise_h"]["current_y_a"][0] * 1e12)
+    report("noise_z_pa_rthz", values["noise_h"]["current_z_a"][0] * 1e12)
+    report("noise_32u_dbc_hz", noise.dbc_hz(values, 32e-6, NOISE_RANGE_H, NOISE_OFFSET_HZ))
+    report("noise_dbc_hz", noise.dbc_hz(values, NOISE_ITUNE, NOISE_RANGE_H, NOISE_OFFSET_HZ))
+
     report("freq_err_pct", max(errors))
     used = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -105,6 +125,7 @@ if __name__ == "__main__":
     try:
         main("--blocks" in sys.argv[1:])
     except (BenchError, spice.SpiceError, measure.MeasureError, extract_core.ExtractError,
-            parameters.ParameterError, frequency.ModelError) as problem:
+            parameters.ParameterError, frequency.ModelError, noise.NoiseError,
+            extract_loop.ParameterError) as problem:
         print(f"model: {problem}", file=sys.stderr)
         sys.exit(1)

@@ -56,6 +56,24 @@ SCHEMAS = {
             "iagc_ratio": ("positive", None),
         },
     },
+    "noise_h": {
+        "grid": "itune_a",
+        "axes": {},
+        "fields": {
+            "frequency_hz": ("positive", None),
+            "current_y_a": ("positive", None),
+            "current_z_a": ("positive", None),
+        },
+    },
+    "noise_l": {
+        "grid": "itune_a",
+        "axes": {},
+        "fields": {
+            "frequency_hz": ("positive", None),
+            "current_y_a": ("positive", None),
+            "current_z_a": ("positive", None),
+        },
+    },
 }
 REQUIRED = ("core", "swing", "bank", "bias")
 

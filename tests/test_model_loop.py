@@ -4,6 +4,8 @@ import math
 import numpy as np
 import pytest
 
+from tests.test_model_frequency import C1, C2, GM, RX, ideal
+
 from model import extract_loop, noise, settling, spectrum
 from model.extract_loop import ParameterError
 
@@ -110,11 +112,29 @@ def test_phase_noise_falls_20_db_a_decade_and_6_db_for_twice_the_amplitude():
     assert 10 * math.log10(near / noise.phase_noise(5e-12, 10e-12, 0.2, 1e3)) == pytest.approx(6.0206, abs=1e-3)
 
 
-def test_dbc_hz_adds_both_nodes():
-    core = linear_core(negative=0.0, steering=8e-6)
-    parameters = parameters_with(core, loop_point(transconductance=2e-8))
-    expected = (noise.phase_noise(5e-12, 10e-12, 0.1, 10e3) + noise.phase_noise(3e-12, 10e-12, 0.1, 10e3))
-    assert noise.dbc_hz(parameters, 8e-6, 1) == pytest.approx(10 * math.log10(expected), abs=0.01)
+def test_dbc_hz_adds_both_nodes_on_the_ideal_loop():
+    values = ideal()
+    values["noise_h"] = {"itune_a": [8e-6, 32e-6], "frequency_hz": [1e6, 2e6], "current_y_a": [5e-12, 8e-12],
+                         "current_z_a": [3e-12, 4e-12]}
+    amplitude_y = values["vdd"] / 18
+    # the ideal loop holds V2 / V1 = 1 / k1 with k1 = w0 Rx C2 = sqrt(gm Rx C2 / C1)
+    amplitude_z = amplitude_y / math.sqrt(GM * RX * C2 / C1)
+    expected = (noise.phase_noise(5e-12, C1, amplitude_y, 10e3) + noise.phase_noise(3e-12, C2, amplitude_z, 10e3))
+    assert noise.dbc_hz(values, 8e-6, 1) == pytest.approx(10 * math.log10(expected), abs=0.01)
+
+
+def test_dbc_hz_refuses_a_missing_range_and_a_point_off_the_bench():
+    values = ideal()
+    with pytest.raises(noise.NoiseError):
+        noise.dbc_hz(values, 8e-6, 1)
+    values["noise_h"] = {"itune_a": [8e-6, 32e-6], "frequency_hz": [1e6, 2e6], "current_y_a": [5e-12, 8e-12],
+                         "current_z_a": [3e-12, 4e-12]}
+    with pytest.raises(noise.NoiseError):
+        noise.dbc_hz(values, 4e-6, 1)
+    with pytest.raises(noise.NoiseError):
+        noise.dbc_hz(values, 40e-6, 1)
+    with pytest.raises(noise.NoiseError):
+        noise.dbc_hz(values, 8e-6, 0)
 
 
 # spectrum
