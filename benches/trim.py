@@ -2,6 +2,7 @@ import math
 import os
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -17,12 +18,36 @@ EXPONENT = 0.55
 ITUNE_MIN = 0.5e-6
 ITUNE_MAX = 32e-6
 
+
+class Law(NamedTuple):
+    itune: tuple
+    exponents: tuple
+
+
+# tuning law of range H by corner, ITUNE and local exponent at 200 and 800 kHz
+# The currents are where the nominal trims of the CI run of commit e06ba03 landed, and each
+# exponent is that of the last step into its landing current. Note that tt is flatter near
+# 800 kHz than ss and ff, so a step sized with their exponent falls short there.
+ANCHORS = (200e3, 800e3)
+TYPICAL = Law(tuple(I_REF * (f / F_REF) ** (1 / EXPONENT) for f in ANCHORS), (EXPONENT, EXPONENT))
+LAWS = {
+    ("tt", 27): Law((1.017e-6, 11.25e-6), (0.60, 0.48)),
+    ("ss", 0): Law((1.257e-6, 16.07e-6), (0.59, 0.80)),
+    ("ss", 85): Law((1.513e-6, 19.45e-6), (0.58, 0.82)),
+    ("ff", 0): Law((0.693e-6, 7.87e-6), (0.58, 0.81)),
+    ("ff", 85): Law((0.811e-6, 10.25e-6), (0.53, 0.84)),
+}
+
 # search
 TOLERANCE = 0.01
 RUNS = 6
 SLOPE_MIN = 0.2
 SLOPE_MAX = 1.5
 STEP_MAX = math.log(4)
+
+# A short run closer than this to the target is followed by a full-length run at the next point
+# rather than another short one. A 15 % error in the slope then still lands within 0.75 %.
+STRAIGHT = 0.05
 
 # run lengths in cycles of the expected frequency
 SHORT_CYCLES = 100
@@ -52,16 +77,45 @@ def simulate(folder, header, netlist, parameters):
     return measure.load_wrdata(Path(folder) / "tune.txt", 2)
 
 
-def law(f_target, range_h):
-    scale = 1.0 if range_h else 0.25
-    return I_REF * (f_target / (F_REF * scale)) ** (1 / EXPONENT)
+def corner_law(process, temperature):
+    """Tuning law at a process and temperature, linear in temperature between the table's rows."""
+    rows = sorted((temp, entry) for (name, temp), entry in LAWS.items() if name == process)
+    if not rows:
+        print(f"trim: no tuning law for process {process}, the typical one is used", file=sys.stderr)
+        return TYPICAL
+    if temperature <= rows[0][0]:
+        return rows[0][1]
+    if temperature >= rows[-1][0]:
+        return rows[-1][1]
+    for (cold, low), (hot, high) in zip(rows, rows[1:]):
+        if cold <= temperature <= hot:
+            share = (temperature - cold) / (hot - cold)
+            itune = tuple(math.exp(math.log(a) + share * (math.log(b) - math.log(a)))
+                          for a, b in zip(low.itune, high.itune))
+            exponents = tuple(a + share * (b - a) for a, b in zip(low.exponents, high.exponents))
+            return Law(itune, exponents)
+
+
+def start(f_target, range_h, tuning=TYPICAL):
+    """Log ITUNE and the local exponent at f_target, from a law given at the two anchors of range H."""
+    # range L runs at a quarter of the frequency of range H
+    position = math.log(f_target * (1 if range_h else 4) / ANCHORS[0]) / math.log(ANCHORS[1] / ANCHORS[0])
+    low, high = (math.log(itune) for itune in tuning.itune)
+    if position < 0:
+        x = low + position * math.log(ANCHORS[1] / ANCHORS[0]) / tuning.exponents[0]
+    elif position > 1:
+        x = high + (position - 1) * math.log(ANCHORS[1] / ANCHORS[0]) / tuning.exponents[1]
+    else:
+        x = low + position * (high - low)
+    share = min(max(position, 0), 1)
+    return x, tuning.exponents[0] + share * (tuning.exponents[1] - tuning.exponents[0])
 
 
 def clamp(x):
     return min(max(x, math.log(ITUNE_MIN)), math.log(ITUNE_MAX))
 
 
-def next_point(points, target):
+def next_point(points, target, exponent=EXPONENT):
     """Next log ITUNE and its expected log frequency, from the runs so far as (log I, log f, cycles)."""
 
     # short runs end before the amplitude settles, so once a full-length run exists it anchors the
@@ -75,7 +129,7 @@ def next_point(points, target):
     x, y, _ = min(trusted, key=lambda point: abs(point[1] - target))
 
     # secant through the two nearest runs of one length, local slope kept within a sane band
-    slope = EXPONENT
+    slope = exponent
     for length in sorted({cycles for _, _, cycles in points}, reverse=True):
         same = sorted((point for point in points if point[2] == length), key=lambda point: abs(point[1] - target))
         pairs = [(first, second) for first in same for second in same if first[0] < second[0]]
@@ -93,11 +147,12 @@ def next_point(points, target):
     return guess, y + slope * (guess - x)
 
 
-def search(f_target, range_h, simulate_at):
+def search(f_target, range_h, simulate_at, tuning=TYPICAL):
     """Secant on log f against log ITUNE, bracketed, ending on a settled full-length run within tolerance."""
     target = math.log(f_target)
-    x = clamp(math.log(law(f_target, range_h)))
-    expected = math.log(F_REF * (1.0 if range_h else 0.25)) + EXPONENT * (x - math.log(I_REF))
+    seed, exponent = start(f_target, range_h, tuning)
+    x = clamp(seed)
+    expected = target + exponent * (x - seed)
     cycles = SHORT_CYCLES
     history = []
     for run in range(RUNS):
@@ -142,7 +197,11 @@ def search(f_target, range_h, simulate_at):
             expected = math.log(rate)
             cycles = LONG_CYCLES
         else:
-            x, expected = next_point(history, target)
+            x, expected = next_point(history, target, exponent)
+
+            # a small secant step is trusted to land, so it goes straight to full length
+            if abs(error) <= STRAIGHT and abs(expected - target) < 1e-9:
+                cycles = LONG_CYCLES
     raise RunError(f"no settled run within {TOLERANCE * 100:g} % of {f_target / 1e3:.4g} kHz after {RUNS} runs")
 
 
@@ -166,10 +225,16 @@ def main(argv):
         f_target = float(environment("F_TARGET"))
         range_h = int(float(environment("RANGE_H")))
         vdd = float(environment("VDD"))
+        process = environment("PROCESS")
+        try:
+            temperature = float(environment("TEMP"))
+        except ValueError:
+            raise RunError(f"SIGNOFF_TEMP = {os.environ['SIGNOFF_TEMP']} is not a number") from None
+        tuning = corner_law(process, temperature)
         # The THD needs 50 points in each measured cycle. At 50 a cycle of the expected frequency
         # a run that landed a little above it came one point short.
         points = 64
-        itune, rate, t, v1, v2 = search(f_target, range_h, transistors(vdd, f_target, range_h, points))
+        itune, rate, t, v1, v2 = search(f_target, range_h, transistors(vdd, f_target, range_h, points), tuning)
         print(f"itune_ua = {itune * 1e6:.6g}")
         print(f"f_khz = {rate / 1e3:.6g}")
         print(f"f_err_pct = {100 * (rate / f_target - 1):.6g}")

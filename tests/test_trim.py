@@ -179,3 +179,130 @@ def test_search_gives_up_when_full_length_runs_dip_too():
     with pytest.raises(MeasureError):
         trim.search(200e3, 1, oscillator)
     assert [cycles for _, cycles, _ in oscillator.runs] == [trim.SHORT_CYCLES, trim.LONG_CYCLES]
+
+
+# tuning law by corner
+
+def power(itune_at, exponent, f_at=800e3):
+    """Frequency against ITUNE as one power law through f_at."""
+    return lambda itune: f_at * (itune / itune_at) ** exponent
+
+
+@pytest.mark.parametrize("f_target,range_h,itune,exponent", [
+    (200e3, 1, 1e-6, 0.6),
+    (800e3, 1, 9e-6, 0.8),
+    (400e3, 1, 3e-6, 0.7),
+    (100e3, 1, 1e-6 * 0.5 ** (1 / 0.6), 0.6),
+    (1600e3, 1, 9e-6 * 2 ** (1 / 0.8), 0.8),
+    (50e3, 0, 1e-6, 0.6),
+    (200e3, 0, 9e-6, 0.8),
+])
+def test_start_follows_the_law_between_and_beyond_its_anchors(f_target, range_h, itune, exponent):
+    tuning = trim.Law((1e-6, 9e-6), (0.6, 0.8))
+    x, slope = trim.start(f_target, range_h, tuning)
+    assert math.exp(x) == pytest.approx(itune, rel=1e-9)
+    assert slope == pytest.approx(exponent, rel=1e-9)
+
+
+@pytest.mark.parametrize("f_target,range_h", [(50e3, 0), (200e3, 0), (150e3, 1), (200e3, 1), (800e3, 1), (1.2e6, 1)])
+def test_typical_law_is_the_old_power_law(f_target, range_h):
+    x, slope = trim.start(f_target, range_h)
+    scale = 1 if range_h else 0.25
+    assert math.exp(x) == pytest.approx(trim.I_REF * (f_target / (trim.F_REF * scale)) ** (1 / trim.EXPONENT), rel=1e-9)
+    assert slope == trim.EXPONENT
+
+
+def test_corner_law_reads_the_table():
+    assert trim.corner_law("ss", 0) == trim.LAWS[("ss", 0)]
+    assert trim.corner_law("ff", 85) == trim.LAWS[("ff", 85)]
+    assert trim.corner_law("tt", 27) == trim.LAWS[("tt", 27)]
+
+    # the slow corners need more current than typical, the fast ones less, at both anchors
+    for anchor in (0, 1):
+        typical = trim.LAWS[("tt", 27)].itune[anchor]
+        for temperature in (0, 85):
+            assert trim.LAWS[("ss", temperature)].itune[anchor] > 1.2 * typical
+            assert trim.LAWS[("ff", temperature)].itune[anchor] < typical
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_corner_law_between_temperatures(monkeypatch, order):
+    cold = trim.Law((1e-6, 16e-6), (0.6, 0.8))
+    hot = trim.Law((4e-6, 4e-6), (0.5, 0.9))
+    rows = [(("ss", 0), cold), (("ss", 80), hot)][::order]
+    monkeypatch.setattr(trim, "LAWS", dict(rows))
+    middle = trim.corner_law("ss", 40)
+    assert middle.itune == pytest.approx((2e-6, 8e-6), rel=1e-9)
+    assert middle.exponents == pytest.approx((0.55, 0.85), rel=1e-9)
+
+    # held at the ends of the table, and one row serves every temperature
+    assert trim.corner_law("ss", -40) == cold
+    assert trim.corner_law("ss", 125) == hot
+    monkeypatch.setattr(trim, "LAWS", {("tt", 27): cold})
+    assert trim.corner_law("tt", 85) == cold
+
+
+def test_unknown_process_falls_back_to_the_typical_law(capsys):
+    assert trim.corner_law("sf", 27) is trim.TYPICAL
+    assert "no tuning law for process sf" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("missing,temperature", [("PROCESS", "27"), ("TEMP", "27"), (None, "hot")])
+def test_bench_refuses_a_missing_or_garbled_corner(monkeypatch, capsys, tmp_path, missing, temperature):
+    values = {"F_TARGET": "800e3", "RANGE_H": "1", "VDD": "1.8", "PROCESS": "tt", "TEMP": temperature,
+              "HEADER": str(tmp_path / "header.spice"), "NETLIST": str(tmp_path / "cells.spice"),
+              "DIR": str(tmp_path)}
+    for name, value in values.items():
+        if name == missing:
+            monkeypatch.delenv(f"SIGNOFF_{name}", raising=False)
+        else:
+            monkeypatch.setenv(f"SIGNOFF_{name}", value)
+    monkeypatch.setattr(trim, "simulate", lambda *arguments: pytest.fail("simulated without a corner"))
+    assert trim.main(["trim.py", "quad"]) == 1
+    error = capsys.readouterr().err
+    assert (f"SIGNOFF_{missing} is not set" if missing else "SIGNOFF_TEMP = hot is not a number") in error
+
+
+def test_corner_law_lands_the_nominal_trim_in_two_runs():
+    tuning = trim.LAWS[("ss", 0)]
+    oscillator = Oscillator(power(16.07e-6, 0.8))
+    itune, rate, *_ = trim.search(800e3, 1, oscillator, tuning)
+    assert [(current, cycles) for current, cycles, _ in oscillator.runs] == [
+        (pytest.approx(16.07e-6, rel=1e-9), trim.SHORT_CYCLES), (pytest.approx(16.07e-6, rel=1e-9), trim.LONG_CYCLES)]
+
+    # the typical law starts at 10.5 uA, 35 % low in frequency, and needs more runs
+    typical = Oscillator(power(16.07e-6, 0.8))
+    trim.search(800e3, 1, typical)
+    assert len(typical.runs) > 2
+
+
+@pytest.mark.parametrize("shift", [0.96, 1.04])
+def test_small_step_goes_straight_to_full_length(shift):
+    # mismatch moves the frequency 4 % either way, and one step of the table's exponent lands
+    tuning = trim.Law((1e-6, 10e-6), (0.6, 0.8))
+    oscillator = Oscillator(lambda itune: shift * power(10e-6, 0.8)(itune))
+    itune, rate, *_ = trim.search(800e3, 1, oscillator, tuning)
+    assert [cycles for _, cycles, _ in oscillator.runs] == [trim.SHORT_CYCLES, trim.LONG_CYCLES]
+    assert itune == pytest.approx(10e-6 * shift ** (-1 / 0.8), rel=1e-5)
+    assert rate == pytest.approx(800e3, rel=1e-5)
+
+
+@pytest.mark.parametrize("shift", [0.9, 1.1])
+def test_large_step_takes_another_short_run(shift):
+    tuning = trim.Law((1e-6, 10e-6), (0.6, 0.8))
+    oscillator = Oscillator(lambda itune: shift * power(10e-6, 0.6)(itune))
+    itune, rate, *_ = trim.search(800e3, 1, oscillator, tuning)
+    assert abs(rate / 800e3 - 1) <= trim.TOLERANCE
+    assert [cycles for _, cycles, _ in oscillator.runs] == [trim.SHORT_CYCLES, trim.SHORT_CYCLES, trim.LONG_CYCLES]
+
+
+@pytest.mark.parametrize("shift", [0.955, 1.045])
+def test_full_length_step_that_misses_is_stepped_again(shift):
+    # the table says 0.8 where the oscillator has 0.45, so the first full-length run falls short
+    tuning = trim.Law((1e-6, 10e-6), (0.6, 0.8))
+    oscillator = Oscillator(lambda itune: shift * power(10e-6, 0.45)(itune))
+    itune, rate, *_ = trim.search(800e3, 1, oscillator, tuning)
+    assert abs(rate / 800e3 - 1) <= trim.TOLERANCE
+    cycles = [cycles for _, cycles, _ in oscillator.runs]
+    assert cycles[:2] == [trim.SHORT_CYCLES, trim.LONG_CYCLES]
+    assert cycles[-1] == trim.LONG_CYCLES and len(cycles) <= 4
