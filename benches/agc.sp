@@ -2,16 +2,20 @@ piazza-sine amplitude loop gain on the running oscillator
 .option num_threads=1
 
 .param vdd=1.8 itune=8e-6 range_h=1 f_target=0 iref=10e-6
-.param inject=0.5e-3 points=50
+.param inject=0.5e-3
 
 * expected frequency from the typical tuning law, for tones, run length and step only
 .param fexp={690e3 * (itune / 8e-6) ** 0.55 * (range_h > 0.5 ? 1 : 0.25)}
 
 * Range L crosses over lower in f0 and settles from the preset in about 300 cycles at ss,
-* so it starts its tones later and an octave lower. The post fits the second half of the run.
+* so it starts its tones there and an octave lower. The post fits the second half of the run.
+* Range L runs 800 cycles at 25 points a cycle to save CPU time, since its margin is 82 to 95 deg.
+* Against 1000 cycles at 50 points the margin at 0.5 uA moved by 0.8 deg at ss_cold and 0.1 deg
+* at ff_hot, nearly all of it from the shorter record.
 .param divisor={range_h > 0.5 ? 80 : 160}
-.param settle={range_h > 0.5 ? 150 : 400}
-.param cycles={range_h > 0.5 ? 400 : 1000}
+.param settle={range_h > 0.5 ? 150 : 300}
+.param cycles={range_h > 0.5 ? 400 : 800}
+.param points={range_h > 0.5 ? 50 : 25}
 .param tsettle={settle / fexp}
 .param fbase={fexp / divisor}
 .csparam tstop={cycles / fexp}
