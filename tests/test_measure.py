@@ -1,3 +1,5 @@
+import contextlib
+import io
 import math
 import subprocess
 import sys
@@ -49,14 +51,26 @@ def write(path, t, *vectors, header=False):
     return path
 
 
+def printed(text):
+    figures = {}
+    for line in text.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return figures
+
+
 def run(*arguments):
     done = subprocess.run([sys.executable, "-m", "sine.measure", *map(str, arguments)],
                           cwd=ROOT, capture_output=True, text=True, timeout=120)
-    figures = {}
-    for line in done.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return done.returncode, figures, done.stderr
+    return done.returncode, printed(done.stdout), done.stderr
+
+
+def call(*arguments):
+    """As run, through the same main in this process, which saves the import of numpy and scipy."""
+    output, errors = io.StringIO(), io.StringIO()
+    with contextlib.redirect_stdout(output), contextlib.redirect_stderr(errors):
+        code = measure.main(list(map(str, arguments)))
+    return code, printed(output.getvalue()), errors.getvalue()
 
 
 # frequency, phase, amplitude
@@ -402,7 +416,7 @@ def test_cli_osc(tmp_path, sizes):
 
 def test_cli_osc_lagging(tmp_path):
     path, _ = osc_file(tmp_path / "osc.txt", lead=-90.0)
-    code, figures, _ = run("osc", path)
+    code, figures, _ = call("osc", path)
     assert code == 0
     assert figures["phase_deg"] == pytest.approx(-90, abs=0.05)
 
@@ -433,10 +447,10 @@ def test_cli_tune_refuses_amplitude(tmp_path, size):
 
 @pytest.mark.parametrize("growth", [-1, 1])
 def test_cli_tune_refuses_unsteady(tmp_path, growth):
-    code, figures, reason = run("tune", tune_file(tmp_path / "tune.txt", growth=growth))
+    code, figures, reason = call("tune", tune_file(tmp_path / "tune.txt", growth=growth))
     assert code != 0
     assert figures["steady_pct"] == pytest.approx(growth * 100 * 19 / 200, rel=0.05)
-    code, figures, _ = run("tune", tune_file(tmp_path / "tune.txt", growth=growth), "--steady-max", "0.2")
+    code, figures, _ = call("tune", tune_file(tmp_path / "tune.txt", growth=growth), "--steady-max", "0.2")
     assert code == 0
 
 
@@ -455,16 +469,18 @@ COUNTS = {"osc": 4, "tune": 2, "thd": 1, "rangeswitch": 2, "quad": 2}
 FIRST = {"osc": "phase_deg", "tune": "f_khz", "thd": "thd_pct", "rangeswitch": "to_l_cycles", "quad": "phase_err_deg"}
 
 
+# the refusals run in this process, and one of each through the interpreter
+
 @pytest.mark.parametrize("command", COUNTS)
 @pytest.mark.parametrize("garble", GARBLES, ids=lambda garble: garble.__name__)
 def test_cli_refuses_garbled(tmp_path, command, garble):
-    code, figures, reason = run(command, garbled_file(tmp_path / "record.txt", garble, COUNTS[command]))
+    code, figures, reason = call(command, garbled_file(tmp_path / "record.txt", garble, COUNTS[command]))
     assert code != 0 and not figures and reason.strip()
 
 
 @pytest.mark.parametrize("command", COUNTS)
 def test_cli_refuses_missing(tmp_path, command):
-    code, figures, reason = run(command, tmp_path / "absent.txt")
+    code, figures, reason = call(command, tmp_path / "absent.txt")
     assert code != 0 and not figures and reason.strip()
 
 
@@ -473,8 +489,14 @@ def test_cli_refuses_truncated(tmp_path, command):
     rate = 800e3
     t = timebase(rate, 15)
     vectors = [tone(t, rate, lead=-90 * index) for index in range(COUNTS[command])]
-    code, figures, reason = run(command, write(tmp_path / "record.txt", t, *vectors))
+    code, figures, reason = call(command, write(tmp_path / "record.txt", t, *vectors))
     assert code != 0 and FIRST[command] not in figures and reason.strip()
+
+
+@pytest.mark.parametrize("command", COUNTS)
+def test_cli_refusals_match_the_command(tmp_path, command):
+    garbled = garbled_file(tmp_path / "record.txt", garble_nan, COUNTS[command])
+    assert run(command, garbled) == call(command, garbled)
 
 
 def test_cli_osc_refuses_a_dead_supply(tmp_path):

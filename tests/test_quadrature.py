@@ -5,7 +5,7 @@ import pytest
 
 from sine import measure
 from sine.measure import MeasureError
-from tests.test_measure import LEVEL, run, timebase, tone, write
+from tests.test_measure import LEVEL, call, run, timebase, tone, write
 
 RATE = 800e3
 
@@ -117,5 +117,5 @@ def test_cli_quad(tmp_path):
 
 def test_cli_quad_refuses_an_amplitude_out_of_band(tmp_path):
     t, first, second = pair(sizes=(0.13, 0.1))
-    code, figures, reason = run("quad", write(tmp_path / "quad.txt", t, first, second))
+    code, figures, reason = call("quad", write(tmp_path / "quad.txt", t, first, second))
     assert code != 0 and "phase_err_deg" not in figures and "amplitude" in reason

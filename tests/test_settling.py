@@ -5,7 +5,7 @@ import pytest
 
 from sine import measure
 from sine.measure import MeasureError
-from tests.test_measure import LEVEL, run, stepped, timebase, tone, write
+from tests.test_measure import LEVEL, call, run, stepped, timebase, tone, write
 
 
 def bumped(rate, cycles, rise=30, peak=0.5, decay=20.0, final=0.1):
@@ -42,7 +42,7 @@ def test_cli_overshoot_takes_the_larger(tmp_path, order):
     ramp = np.clip(t * rate / 2, 0, 1) * 1.8
     first, second = (big, small) if order > 0 else (small, big)
     second = LEVEL + np.interp(t - 0.25 / rate, t, second - LEVEL)
-    code, figures, reason = run("osc", write(tmp_path / "osc.txt", t, first, second, ramp, 0 * t + 0.05))
+    code, figures, reason = call("osc", write(tmp_path / "osc.txt", t, first, second, ramp, 0 * t + 0.05))
     assert code == 0, reason
     larger = figures["overshoot_v1"] if order > 0 else figures["overshoot_v2"]
     smaller = figures["overshoot_v2"] if order > 0 else figures["overshoot_v1"]
@@ -203,11 +203,11 @@ def test_cli_rangeswitch(tmp_path, recover):
 def test_cli_rangeswitch_refuses_one_change(tmp_path):
     t, v1, pin = switched()
     pin[pin < 1] = 1.8
-    code, figures, reason = run("rangeswitch", write(tmp_path / "switch.txt", t, v1, pin))
+    code, figures, reason = call("rangeswitch", write(tmp_path / "switch.txt", t, v1, pin))
     assert code != 0 and "cycles_recover" not in figures and "change" in reason
 
 
 def test_cli_rangeswitch_refuses_an_unsettled_segment(tmp_path):
     t, v1, pin = switched(recover=(30, 300), spans=(200, 200, 200))
-    code, figures, reason = run("rangeswitch", write(tmp_path / "switch.txt", t, v1, pin))
+    code, figures, reason = call("rangeswitch", write(tmp_path / "switch.txt", t, v1, pin))
     assert code != 0 and "cycles_recover" not in figures
