@@ -25,17 +25,18 @@ class Law(NamedTuple):
 
 
 # tuning law of range H by corner, ITUNE and local exponent at 200 and 800 kHz
-# The currents are where the nominal trims of the CI run of commit e06ba03 landed, and each
-# exponent is that of the last step into its landing current. Note that tt is flatter near
-# 800 kHz than ss and ff, so a step sized with their exponent falls short there.
+# Each exponent is that of the last step into the landing current of the nominal trim in the CI
+# run of commit e06ba03, and each current is that landing current moved to the exact target by it.
+# Note that tt is flatter near 800 kHz than ss and ff, so a step sized with their exponent falls
+# short there.
 ANCHORS = (200e3, 800e3)
 TYPICAL = Law(tuple(I_REF * (f / F_REF) ** (1 / EXPONENT) for f in ANCHORS), (EXPONENT, EXPONENT))
 LAWS = {
-    ("tt", 27): Law((1.017e-6, 11.25e-6), (0.60, 0.48)),
-    ("ss", 0): Law((1.257e-6, 16.07e-6), (0.59, 0.80)),
-    ("ss", 85): Law((1.513e-6, 19.45e-6), (0.58, 0.82)),
-    ("ff", 0): Law((0.693e-6, 7.87e-6), (0.58, 0.81)),
-    ("ff", 85): Law((0.811e-6, 10.25e-6), (0.53, 0.84)),
+    ("tt", 27): Law((1.007e-6, 11.36e-6), (0.60, 0.48)),
+    ("ss", 0): Law((1.260e-6, 16.07e-6), (0.59, 0.80)),
+    ("ss", 85): Law((1.505e-6, 19.59e-6), (0.58, 0.82)),
+    ("ff", 0): Law((0.6924e-6, 7.777e-6), (0.58, 0.81)),
+    ("ff", 85): Law((0.8133e-6, 10.32e-6), (0.53, 0.84)),
 }
 
 # search

@@ -265,13 +265,14 @@ def test_bench_refuses_a_missing_or_garbled_corner(monkeypatch, capsys, tmp_path
 
 def test_corner_law_lands_the_nominal_trim_in_two_runs():
     tuning = trim.LAWS[("ss", 0)]
-    oscillator = Oscillator(power(16.07e-6, 0.8))
+    landing = tuning.itune[1]
+    oscillator = Oscillator(power(landing, 0.8))
     itune, rate, *_ = trim.search(800e3, 1, oscillator, tuning)
     assert [(current, cycles) for current, cycles, _ in oscillator.runs] == [
-        (pytest.approx(16.07e-6, rel=1e-9), trim.SHORT_CYCLES), (pytest.approx(16.07e-6, rel=1e-9), trim.LONG_CYCLES)]
+        (pytest.approx(landing, rel=1e-9), trim.SHORT_CYCLES), (pytest.approx(landing, rel=1e-9), trim.LONG_CYCLES)]
 
     # the typical law starts at 10.5 uA, 35 % low in frequency, and needs more runs
-    typical = Oscillator(power(16.07e-6, 0.8))
+    typical = Oscillator(power(landing, 0.8))
     trim.search(800e3, 1, typical)
     assert len(typical.runs) > 2
 
