@@ -227,10 +227,13 @@ def main(argv):
         range_h = int(float(environment("RANGE_H")))
         vdd = float(environment("VDD"))
         process = environment("PROCESS")
+        temperature = environment("TEMP")
         try:
-            temperature = float(environment("TEMP"))
+            temperature = float(temperature)
         except ValueError:
-            raise RunError(f"SIGNOFF_TEMP = {os.environ['SIGNOFF_TEMP']} is not a number") from None
+            temperature = math.nan
+        if not math.isfinite(temperature):
+            raise RunError(f"SIGNOFF_TEMP = {environment('TEMP')} is not a number")
         tuning = corner_law(process, temperature)
         # The THD needs 50 points in each measured cycle. At 50 a cycle of the expected frequency
         # a run that landed a little above it came one point short.

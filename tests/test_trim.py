@@ -247,7 +247,7 @@ def test_unknown_process_falls_back_to_the_typical_law(capsys):
     assert "no tuning law for process sf" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("missing,temperature", [("PROCESS", "27"), ("TEMP", "27"), (None, "hot")])
+@pytest.mark.parametrize("missing,temperature", [("PROCESS", "27"), ("TEMP", "27"), (None, "hot"), (None, "nan")])
 def test_bench_refuses_a_missing_or_garbled_corner(monkeypatch, capsys, tmp_path, missing, temperature):
     values = {"F_TARGET": "800e3", "RANGE_H": "1", "VDD": "1.8", "PROCESS": "tt", "TEMP": temperature,
               "HEADER": str(tmp_path / "header.spice"), "NETLIST": str(tmp_path / "cells.spice"),
@@ -260,7 +260,7 @@ def test_bench_refuses_a_missing_or_garbled_corner(monkeypatch, capsys, tmp_path
     monkeypatch.setattr(trim, "simulate", lambda *arguments: pytest.fail("simulated without a corner"))
     assert trim.main(["trim.py", "quad"]) == 1
     error = capsys.readouterr().err
-    assert (f"SIGNOFF_{missing} is not set" if missing else "SIGNOFF_TEMP = hot is not a number") in error
+    assert (f"SIGNOFF_{missing} is not set" if missing else f"SIGNOFF_TEMP = {temperature} is not a number") in error
 
 
 def test_corner_law_lands_the_nominal_trim_in_two_runs():
