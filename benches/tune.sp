@@ -3,15 +3,15 @@ piazza-sine frequency at one tuning current and range
 .option num_threads=1
 
 .param vdd=1.8 itune=8e-6 range_h=1 f_target=0 iref=10e-6
-.param points=50 tramp=5e-6
+.param points=32 tramp=5e-6
 
 * At the bottom of the tuning range the start is slow at the ss corners, so the record is longer.
 .param cycles={itune < 1e-6 ? 400 : 250}
 
 * expected frequency from the typical tuning law, for run length and step only
 .param fexp={690e3 * (itune / 8e-6) ** 0.55 * (range_h > 0.5 ? 1 : 0.25)}
-.csparam tstop={tramp + cycles / fexp}
-.csparam tstep={1 / (fexp * points)}
+.csparam tstop={tramp+cycles/fexp}
+.csparam tstep={1/(fexp*points)}
 
 * supply and references, ramped from rest
 * The ramp lets the amplitude loop start from its own preset. From an operating point the

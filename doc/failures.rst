@@ -517,7 +517,27 @@ started 27 minutes in. The benches are now listed longest first, the rangeswitch
 150 cycles, the tune bench keeps 400 cycles only below 1 uA, and the thd trim runs 64 points a
 cycle. The CI run of commit 7ce9733 still took 32.5 minutes: its runs were slower again, and the
 runs start in the order of the rows, so the range L and 32 uA agc runs of the last own rows
-started last. Status: open, on the pending list.
+started last.
+
+The model bench and its planted fault add about 20 CPU minutes at five corners. To make room,
+the rows with the longest runs (loop_pm_l_low, loop_pm_h_high, recover) now come first among the
+own rows, the trim search starts each corner from its own tuning law (ITUNE and local exponent
+at 200 and 800 kHz by process and temperature, from the landing currents of the CI run of commit
+e06ba03) and steps straight to a full-length run when the short run is within 5 %, the agc bench
+runs range L for 800 cycles at 25 points a cycle with its tones from cycle 300, and the extractor
+tests call the command line in the test process. The tune bench runs 32 points a cycle instead
+of 50, which moves its frequencies by 0.1 to 0.23 % (ss_cold and ff_cold at 0.5 and 32 uA in
+range H) and its amplitudes by less than 0.3 mV. With ``signoff sim`` on 2 cores the quad bench at
+ss_cold with three seeds fell from 19 runs (2500 cycles) to 10 (1600 cycles) with phase errors
+within 0.01 degree of the old ones, the thd bench at five corners from 19 runs to 10 with THD
+within 0.004 %, the range L agc runs from 377 to 170 CPU seconds with pm_deg within 0.8 degree
+(94.4 and 82.1 at ss_cold and ff_hot), and pytest from 75 to 28 s.
+
+Two first tries missed. Taken straight from the landing currents, the law put the ff_cold trim
+at 807.9 kHz, on the edge of the 1 % tolerance, so the table currents were moved to exactly 200
+and 800 kHz with the local exponent, and every nominal trim now lands within 0.07 %. Near 800 kHz
+at tt the local exponent is only 0.24 to 0.48, depending on the seed, so at tt sample 2 a direct
+full-length step landed at -1.17 % and needed one more full-length run; the search absorbs it.
 
 Sampled own rows judged at tt alone
 -----------------------------------
