@@ -55,8 +55,10 @@ xlimd limit_gate limit_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0
 xtoptail top_tail IDET VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 ua, half of IDET
 xtopin top_mirror V1 top_tail VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small gate charge against a 1 pf hold
 xtopfb top_out top_hold top_tail VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtopmd top_mirror top_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, so the sink below is a small fraction
-xtopmo top_out top_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The mirrors set most of each detector's offset. At 4/1 they spread the held peak-to-peak
+* by about 15 mv (one sigma); 8/2 halves that and keeps their pole well above 1.6 mhz.
+xtopmd top_mirror top_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, so the sink below is a small fraction
+xtopmo top_out top_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtopsink top_drive top_out top_limit VSS sky130_fd_pr__nfet_01v8 w=0.55 l=1.3 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ about 50 na at balance, light load on top_out
 xtoplim top_limit limit_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 125 na at most
 xtopdd top_drive top_drive VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -71,8 +73,8 @@ xtopsw top_switch range_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.5
 xbottail bottom_tail IDET VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 ua, half of IDET
 xbotfb bottom_mirror bottom_hold bottom_tail VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbotin bottom_out V1 bottom_tail VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbotmd bottom_mirror bottom_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbotmo bottom_out bottom_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbotmd bottom_mirror bottom_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbotmo bottom_out bottom_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xbotchg bottom_hold bottom_out bottom_limit VSS sky130_fd_pr__nfet_01v8 w=0.55 l=1.3 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ about 50 na at balance
 xbotlim bottom_limit limit_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 125 na at most
 xbotcap bottom_hold VDD sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pf
@@ -149,8 +151,13 @@ xsidebias1 side1 scale_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=8 ad=1.74 as=
 xsidebias2 side2 scale_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * integrator into CTRLO
-xint1 int1_drain side1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=4.5 ad=0.22 as=0.22 pd=2.08 ps=2.08 $ a twelfth of the side load
-xint2 int2_drain side2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=4.5 ad=0.22 as=0.22 pd=2.08 ps=2.08
+* Each copy is two side-load units in series, two wide, so it keeps a twelfth of the side load
+* with four times the area. A single unit spread the settled V1 by about 11 mv (one sigma).
+* A stack of four, four wide, halved that again but its slow channel cost 3 degrees at ITUNE 32 ua.
+xint1s1 int1_drain side1 int1_stack1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=4.5 mult=2 m=2 ad=0.22 as=0.22 pd=2.08 ps=2.08 $ a twelfth of the side load
+xint1s2 int1_stack1 side1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=4.5 mult=2 m=2 ad=0.22 as=0.22 pd=2.08 ps=2.08
+xint2s1 int2_drain side2 int2_stack1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=4.5 mult=2 m=2 ad=0.22 as=0.22 pd=2.08 ps=2.08
+xint2s2 int2_stack1 side2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=4.5 mult=2 m=2 ad=0.22 as=0.22 pd=2.08 ps=2.08
 xint1c CTRLO tap12 int1_drain VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, both copies see the same drain voltage
 xint2c pump tap12 int2_drain VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * The pump is a plain mirror of regular pfets. An lvt diode at ITUNE 0.5 ua, ff, 85 c carried its
