@@ -56,7 +56,7 @@ xtoptail top_tail IDET VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=2 m=2 ad
 xtopin top_mirror V1 top_tail VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small gate charge against a 1 pf hold
 xtopfb top_out top_hold top_tail VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * The mirrors set most of each detector's offset. At 4/1 they spread the held peak-to-peak
-* by about 15 mv (one sigma); 8/2 halves that and keeps their pole well above 1.6 mhz.
+* by about 14 mv (one sigma); 8/2 halves that and keeps their pole well above 1.6 mhz.
 xtopmd top_mirror top_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, so the sink below is a small fraction
 xtopmo top_out top_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtopsink top_drive top_out top_limit VSS sky130_fd_pr__nfet_01v8 w=0.55 l=1.3 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ about 50 na at balance, light load on top_out
@@ -133,8 +133,8 @@ xbotbo bottom_hold bottom_boost VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 
 * amplitude error, half the held difference against tap8 and tap4
 * The taps sit 0.1 v either side of 0.3 v, near the middle of V1 at every corner. Against
 * tap9 and tap5 both pairs were steered 80 mv off balance at ss_cold and lost two thirds of their gain.
-* The error amplifier runs at IAGC/32 a pair. Its side loads are twelve times wider than
-* the copies into CTRLO, which sets the integrator gain while every mirror stays large.
+* The error amplifier runs at IAGC/32 a pair. Its side loads carry sixteen times the current
+* of the copies into CTRLO, which sets the integrator gain while every mirror stays large.
 xsensetail sense_top scale_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ IAGC/32
 xsensea side1 top_hold sense_top VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 64 um2 for offset
 xsenseb side2 tap8 sense_top VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -151,13 +151,18 @@ xsidebias1 side1 scale_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=8 ad=1.74 as=
 xsidebias2 side2 scale_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * integrator into CTRLO
-* Each copy is two side-load units in series, two wide, so it keeps a twelfth of the side load
-* with four times the area. A single unit spread the settled V1 by about 11 mv (one sigma).
-* A stack of four, four wide, halved that again but its slow channel cost 3 degrees at ITUNE 32 ua.
-xint1s1 int1_drain side1 int1_stack1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=4.5 mult=2 m=2 ad=0.22 as=0.22 pd=2.08 ps=2.08 $ a twelfth of the side load
-xint1s2 int1_stack1 side1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=4.5 mult=2 m=2 ad=0.22 as=0.22 pd=2.08 ps=2.08
-xint2s1 int2_drain side2 int2_stack1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=4.5 mult=2 m=2 ad=0.22 as=0.22 pd=2.08 ps=2.08
-xint2s2 int2_stack1 side2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=4.5 mult=2 m=2 ad=0.22 as=0.22 pd=2.08 ps=2.08
+* Each copy is four side-load units in series, three wide, so it carries a sixteenth of the
+* side current with twelve units of area. A single unit at a twelfth spread the settled V1 by
+* about 15 mv (one sigma). Four wide at a twelfth, the slow channel of the stack cost 3 degrees
+* at ITUNE 32 ua, and the lower integral gain of the sixteenth wins them back.
+xint1s1 int1_drain side1 int1_stack1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=4.5 mult=3 m=3 ad=0.22 as=0.22 pd=2.08 ps=2.08 $ a sixteenth of the side load
+xint1s2 int1_stack1 side1 int1_stack2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=4.5 mult=3 m=3 ad=0.22 as=0.22 pd=2.08 ps=2.08
+xint1s3 int1_stack2 side1 int1_stack3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=4.5 mult=3 m=3 ad=0.22 as=0.22 pd=2.08 ps=2.08
+xint1s4 int1_stack3 side1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=4.5 mult=3 m=3 ad=0.22 as=0.22 pd=2.08 ps=2.08
+xint2s1 int2_drain side2 int2_stack1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=4.5 mult=3 m=3 ad=0.22 as=0.22 pd=2.08 ps=2.08
+xint2s2 int2_stack1 side2 int2_stack2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=4.5 mult=3 m=3 ad=0.22 as=0.22 pd=2.08 ps=2.08
+xint2s3 int2_stack2 side2 int2_stack3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=4.5 mult=3 m=3 ad=0.22 as=0.22 pd=2.08 ps=2.08
+xint2s4 int2_stack3 side2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=4.5 mult=3 m=3 ad=0.22 as=0.22 pd=2.08 ps=2.08
 xint1c CTRLO tap12 int1_drain VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, both copies see the same drain voltage
 xint2c pump tap12 int2_drain VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * The pump is a plain mirror of regular pfets. An lvt diode at ITUNE 0.5 ua, ff, 85 c carried its
@@ -206,7 +211,7 @@ xhighb VDD tap23 high_tail VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.
 
 * slew boost
 * The integrator alone takes about 100 cycles to cross from the low clamp to the balance
-* point. While side1 carries less than a quarter of its share, a current four times the integrator's
+* point. While side1 carries less than a quarter of its share, a current six times the integrator's
 * lifts CTRLO, fading out at tap16 so that it never pushes past the balance point.
 xsatup sat_up side1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=4.5 ad=0.22 as=0.22 pd=2.08 ps=2.08 $ 1/12 of side1
 xsatupt sat_up scale_p sat_up_mid VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ a quarter of that, two in series
