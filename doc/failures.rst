@@ -546,3 +546,96 @@ Fed with the small-signal Rx and gm of the extracted core, the model ran 4.1 % s
 100 mV of Y swing is 10 to 12 % above its small-signal value, gm about 1 % (``swing`` deck). Fix:
 the model takes Rx and gm from the swing deck at the Y and Z amplitudes that the transistor run
 reaches, which brings the error to 0.95 % or less at tt (model bench).
+
+Spread of the settled amplitude with mismatch
+---------------------------------------------
+
+With mismatch the settled V1 at ITUNE 8 uA, range H and ss_hot read 106.1, 99.2, 78.1, 98.1,
+134.7 and 79.5 mV over seeds 1 to 6 (nominal 95.0 mV, extracted core), 20.7 mV one sigma. The
+runs were copies of the osc deck with the holds, the taps, CTRLO and the side nodes saved. Two
+differences split the error. The held peak-to-peak less that of V1 is the detectors' share
+(14.7 mV one sigma), and tap8 less tap4 less the held peak-to-peak is the share of the error
+amplifier and the integrator (31.4 mV one sigma). The error amplifier's side loads carry five
+times the current of one input device, so any mismatch between a side load and its copy into
+CTRLO, or in the pump, is multiplied by five at the input. The copies were single units of
+0.75/4.5, an lvt nfet of 5.5 mV·um.
+
+Raising the mult of a group of devices in a scratch copy removes that group's mismatch and
+nothing else. At seed 5 the detectors' share fell from -26.4 to -7.1 mV without the mismatch of
+the detector mirrors (nfet 4/1), to -19.7 mV without that of the input pairs, and did not move
+without the chargers, limits, droops and idle monitors. At seed 2 with two-by-two copies, the
+integrator copies gave 25 mV of the 39 mV share of the error amplifier, the pump 8 mV and the
+side loads and their bias 7 mV.
+
+Three changes were run before the fix, each on seeds 1 to 6 at ss_hot and on the loop margin
+at ITUNE 32 uA, ff_cold (47.5 degrees before):
+
+- Copies of four units in series, four wide, and a 6/6 pump brought the amplifier's share to
+  10.0 mV one sigma and V1 to 80.9 to 109.8 mV.
+- Detector mirrors of 8/2 on top of that halved the seed 5 error (-18.8 mV) and brought V1 to
+  85.3 to 106.1 mV (7.3 mV one sigma), but the margin fell to 43.7 degrees, and to 44.2 with the
+  4/4 pump back. The mirrors alone kept 47.6 degrees, so the slow channel of the long stack
+  cost the rest.
+- Copies of two units in series, two wide, with the 8/2 mirrors kept 46.6 degrees but left the
+  amplifier's share at 28.7 mV one sigma. Seeds 1 to 3 read 82.6, 117.6 and 74.2 mV at ss_hot
+  and 81.7, 118.5 and 72.5 mV at ss_cold.
+
+Fix: each integrator copy is four side-load units in series, three wide, so it carries a
+sixteenth of the side current instead of a twelfth, and the detector mirrors are 8/2. The lower
+integral gain wins back the margin of the long stack. Over seeds 1 to 6 at ss_hot V1 reads 86.1
+to 107.0 mV (7.5 mV one sigma), the detectors' share 9.7 mV and that of the amplifier 11.9 mV.
+Every run below is on the extracted core. The after column comes from ``signoff sim``, except
+the range L point at ss_hot. That point and the before column of the range L and 32 uA points
+come from the copies of the osc deck (the 32 uA ff_cold one of 120 cycles), the rest of the
+before column from the CI runs named in the pending list.
+
+==========================  ===========  ======================  =====================
+Run                         Corner       Before                  After
+==========================  ===========  ======================  =====================
+loop margin, 32 uA, H       ff_cold      47.5 deg                48.3 deg
+loop margin, 8 uA, H        ss_hot       not run                 69.3 deg
+V1, 8 uA, H, seeds 1 to 3   ss_hot       78.1 to 106.1 mV        86.1 to 96.5 mV
+V1, 8 uA, H, seeds 1 to 3   ss_cold      78.5 mV (sample 3)      84.8 to 95.8 mV
+overshoot, 8 uA, H          ss_hot       1.21 (sample 3)         1.12
+settle, 8 uA, H, cycles     ss_cold      19.3 to 47.2            38.1 to 58.9
+settle, 0.5 uA, L, cycles   ss_cold      78.0                    89.5
+settle, 0.5 uA, L, cycles   ss_hot       not run                 83.9
+V1, 32 uA, H                ff_hot       112.4 mV                116.7 mV
+V1, 32 uA, H                ff_cold      111.6 mV                114.7 mV
+==========================  ===========  ======================  =====================
+
+The lower integral gain slows the loop at the bottom of each range (next entry), and the range L
+start at ITUNE 0.5 uA, ss_hot drifts 1.4 % over its last 20 cycles against 2 % allowed. The pole
+of the larger detector mirrors adds 6 to 8 mV to the detectors' systematic peak-to-peak error
+near 1.5 MHz, which raises V1 at 32 uA and ff by 3 to 4 mV.
+
+Slow start at the bottom of range H
+-----------------------------------
+
+At ITUNE 0.5 uA, range H and ss_cold (112 kHz) V1 reaches 90 % of its final amplitude after 133
+cycles (osc deck of 300 expected cycles, extracted core). The balance of CTRLO sits 5.6 mV below
+VDD/2 there and the preset 8.2 mV above it, so V1 falls from 60 to 23 mV during the integrator
+hold. The fall itself is not what makes the start slow. After the release CTRLO stays within
+0.3 mV of its balance while the error decays with a time constant of about 57 cycles, which is
+the integral zero of the loop counted in cycles. The integrator starts about 14 mV off its final
+state, and the proportional gain from the held difference to CTRLO is near 0.2 (input devices
+at IAGC/64 against side loads at 5 IAGC/64), so the slow part of the error starts near 70 mV.
+The zero follows ITUNE to the power 0.45 in cycles, so the same preset error costs 3.5 times
+fewer cycles at 8 uA.
+
+Three changes were run at this point. None is in the circuit, and no row guards this start yet.
+
+- A preset at the balance (top resistor of the preset divider 204.0 um) started in 29.6 cycles
+  with an overshoot of 1.07. This confirms the cause, but the balance moves from 6 mV below
+  VDD/2 here to 5.6 mV above it at 8 uA, ss_hot, and to 11.5 mV above it with mismatch, and
+  runs of 120 cycles over four currents and five corners showed no single trend with ITUNE that
+  a tracking preset could follow.
+- With the integrator copies at a sixteenth (previous entry) the start takes 142.3 cycles. An
+  integrator hold four times shorter (0.05 pF timer) took it to 98.6 cycles. At 8 uA, ss_hot, sample 3
+  it read an overshoot of 1.04 and settled in 17.8 cycles. The other corners, where a short hold
+  let the release kick CTRLO before, were not run.
+- A preset 2 mV above VDD/2 instead of 8.5 mV (top resistor 200.6 um) took it to 93.5 cycles.
+  At 8 uA, ss_hot, sample 3 the overshoot rose from 1.00 to 1.18 (settled in 44.3 cycles).
+  ITUNE 32 uA, where the balance sits 9 to 13 mV above VDD/2, was not run.
+
+Status: open, on the pending list.
