@@ -625,11 +625,11 @@ fewer cycles at 8 uA.
 
 Three changes were run at this point. None is in the circuit, and no row guards this start yet.
 
-- With the single-unit copies, a preset at the balance (top resistor of the preset
-  divider 204.0 um) started in 29.6 cycles with an overshoot of 1.07. This confirms the cause, but the balance
-  moves from 6 mV below VDD/2 here to 5.6 mV above it at 8 uA, ss_hot, and to 11.5 mV above it
-  with mismatch, and runs of 120 cycles over four currents and five corners showed no single
-  trend with ITUNE that a tracking preset could follow.
+- With the single-unit copies, a preset at the balance (top resistor of the preset divider
+  204.0 um) started in 29.6 cycles with an overshoot of 1.07. This confirms the cause, but the
+  balance moves from 6 mV below VDD/2 here to 5.6 mV above it at 8 uA, ss_hot, and to 11.5 mV
+  above it with mismatch, and runs of 120 cycles over four currents and five corners showed no
+  single trend with ITUNE that a tracking preset could follow.
 - With the integrator copies at a sixteenth (previous entry) the start takes 142.3 cycles. An
   integrator hold four times shorter (0.05 pF timer) took it to 98.6 cycles. At 8 uA, ss_hot,
   sample 3 it read an overshoot of 1.04 and settled in 17.8 cycles. The other corners, where a
