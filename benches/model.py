@@ -62,12 +62,13 @@ def main(blocks_only):
 
     # block benches and the parameter file
     sections = extract_core.extract(folder / "blocks", header, netlist, vdd)
-    points = [extract_loop.noise_point(folder / "blocks" / f"noise_{itune * 1e6:g}u", header, netlist, vdd, itune,
-                                       NOISE_RANGE_H) for itune in NOISE_ITUNES]
-    sections["noise_h" if NOISE_RANGE_H else "noise_l"] = {
-        "itune_a": list(NOISE_ITUNES), "frequency_hz": [point["frequency"] for point in points],
-        "current_y_a": [point["current_y"] for point in points],
-        "current_z_a": [point["current_z"] for point in points]}
+    if blocks_only:
+        # the amplitude loop, core transfer and noise along both ranges, for make sweep only
+        sections.update(extract_loop.sweep_sections(folder / "blocks", header, netlist, vdd))
+    else:
+        points = [extract_loop.noise_point(folder / "blocks" / f"noise_{itune * 1e6:g}u", header, netlist, vdd,
+                                           itune, NOISE_RANGE_H) for itune in NOISE_ITUNES]
+        sections["noise_h" if NOISE_RANGE_H else "noise_l"] = extract_loop.noise_section(points)
     values = {"corner": environment("CORNER"), "vdd": vdd, **sections}
     parameters.write(folder / "parameters.json", values)
     values = parameters.read(folder / "parameters.json")
@@ -79,6 +80,8 @@ def main(blocks_only):
     report("c1_h_pf", frequency.bank(values, 1, 2 * math.pi * 690e3)["c1"] * 1e12)
     report("c1_l_pf", frequency.bank(values, 0, 2 * math.pi * 172e3)["c1"] * 1e12)
     if blocks_only:
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        report("blocks_cpu_s", used.ru_utime + used.ru_stime)
         return
 
     # model against the whole oscillator

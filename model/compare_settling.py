@@ -1,5 +1,4 @@
 import argparse
-import json
 import sys
 from pathlib import Path
 
@@ -8,7 +7,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import settling  # noqa: E402
+from model import extract_loop, parameters, settling  # noqa: E402
 from sine import measure  # noqa: E402
 
 CYCLES = 300
@@ -44,10 +43,10 @@ def shape_error(model_envelope, record_envelope):
 
 def main():
     parser = argparse.ArgumentParser(description="settling of the model against osc bench records")
-    parser.add_argument("parameters", help="parameters of extract_loop at one corner, as json")
+    parser.add_argument("parameters", help="parameter file of the model_blocks bench at one corner")
     parser.add_argument("records", nargs="+", help="ITUNE,RANGE_H,osc.txt of the same corner")
     arguments = parser.parse_args()
-    parameters = json.loads(Path(arguments.parameters).read_text())
+    points = extract_loop.loop_points(parameters.read(Path(arguments.parameters)))
 
     print("| ITUNE | range | cycles90 model | cycles90 transistor | settle model | settle transistor "
           "| overshoot model | overshoot transistor | V1 model mV | V1 transistor mV | envelope rms |")
@@ -55,9 +54,9 @@ def main():
     for entry in arguments.records:
         itune, range_h, record = entry.split(",", 2)
         itune, range_h = float(itune), int(float(range_h))
-        model = settling.figures(parameters, itune, range_h, CYCLES)
+        model = settling.figures(points, itune, range_h, CYCLES)
         measured = transistor(record)
-        shape = shape_error(settling.envelope(parameters, itune, range_h, CYCLES), measured["envelope"])
+        shape = shape_error(settling.envelope(points, itune, range_h, CYCLES), measured["envelope"])
         print(f"| {itune * 1e6:g} uA | {'H' if range_h else 'L'} | {model['cycles90']:.1f} | {measured['cycles90']:.1f} "
               f"| {model['cycles_settle']:.1f} | {measured['cycles_settle']:.1f} | {model['overshoot']:.3f} "
               f"| {measured['overshoot']:.3f} | {model['final_v'] * 1e3:.1f} | {measured['final_v'] * 1e3:.1f} "
@@ -67,6 +66,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (settling.ModelError, measure.MeasureError) as error:
+    except (settling.ModelError, measure.MeasureError, parameters.ParameterError,
+            extract_loop.ParameterError) as error:
         print(f"compare_settling: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,7 +1,4 @@
-import json
 import math
-import os
-import resource
 import sys
 from pathlib import Path
 
@@ -27,10 +24,13 @@ DROOP_SEGMENT = 4
 # cycles at the end of each segment that count as settled
 SETTLED_CYCLES = 10
 
-# extraction points of the command, as (ITUNE, range H): the loop at the three start-up
-# currents, the core also near 200 kHz and 800 kHz of range H by the typical tuning law
-LOOP_POINTS = ((0.5e-6, 0), (8e-6, 1), (32e-6, 1))
-POINTS = LOOP_POINTS + ((0.84e-6, 1), (10.5e-6, 1))
+# extraction points of make sweep in each range, the loop and core at a few currents and the
+# noise at a few more, each interpolated in log ITUNE between them
+LOOP_ITUNES = (0.5e-6, 2e-6, 8e-6, 32e-6)
+NOISE_ITUNES = (0.5e-6, 1.4e-6, 4e-6, 11.3e-6, 32e-6)
+
+# drawn integrator capacitance in each range, against which the fitted one is checked
+INTEGRATOR_F = {1: 9e-12, 0: 12e-12}
 
 
 class ParameterError(Exception):
@@ -147,8 +147,8 @@ def loop_point(folder, header, netlist, vdd, itune, range_h):
 def read_loop(folder, vdd, itune, range_h, found):
     period = found["period_s"]
 
-    # power-up: holds, preset, start offset, clamp taps
-    power = read_columns(Path(folder) / "power.txt", 6, None)
+    # power-up: holds, preset, start offset, clamp taps, side2
+    power = read_columns(Path(folder) / "power.txt", 7, None)
     t = power[:, 0]
     release = _crossing(t, power[:, 1], vdd / 2)
     release2 = _crossing(t, power[:, 3], vdd / 2)
@@ -162,6 +162,10 @@ def read_loop(folder, vdd, itune, range_h, found):
     start_offset = float(np.mean(power[during, 7]))
     low_clamp = float(power[-1, 9])
     high_clamp = float(power[-1, 11])
+
+    # side2 is still settling from the supply ramp under the held integrator capacitor, and the
+    # integrator keeps the charge it has when its hold ends
+    side2_release2 = float(np.interp(release2, t, power[:, 13]))
 
     # stepped sine: y, x, v1, half the held difference, integrator current, side2, ctrli, ibt, ibl
     steps = read_columns(Path(folder) / "steps.txt", 9, None)
@@ -190,6 +194,9 @@ def read_loop(folder, vdd, itune, range_h, found):
         design[row, -1] = slope
     solution = np.linalg.lstsq(design, np.array(currents), rcond=None)[0]
     static, cint = solution[:-1], solution[-1]
+    if not 0.5 < cint / INTEGRATOR_F[range_h] < 2:
+        raise ParameterError(f"fitted integrator capacitance {cint * 1e12:.3g} pF, drawn "
+                             f"{INTEGRATOR_F[range_h] * 1e12:.3g} pF")
 
     # droop: the held half difference after the step down, 90 % to 10 % of its fall
     fall = (t >= boundaries[DROOP_SEGMENT]) & (t < boundaries[DROOP_SEGMENT + 1])
@@ -210,8 +217,12 @@ def read_loop(folder, vdd, itune, range_h, found):
     grid = np.linspace(ctrl.min(), ctrl.max(), 25)
     share = np.interp(grid, ctrl, ibt / (ibt + ibl))
 
-    # the first segment carries side2's charge from power-up, so it serves the fit alone
+    # the first segment carries the detector's first charge, so it serves the fit alone
     detector, static = detector[1:], static[1:]
+    order = np.argsort([row[1] for row in detector])
+    if not (static[order[0]] < 0 < static[order[-1]]):
+        raise ParameterError("the integrator current does not change sign between the smallest and "
+                             "the largest amplitude")
 
     return {
         "itune": itune,
@@ -219,6 +230,7 @@ def read_loop(folder, vdd, itune, range_h, found):
         "release_s": release,
         "release2_s": release2,
         "preset_v": preset,
+        "side2_release2_v": side2_release2,
         "start_offset_v": start_offset,
         "low_clamp_v": low_clamp,
         "high_clamp_v": high_clamp,
@@ -259,11 +271,99 @@ def extract(folder, header, netlist, vdd, itunes, loop_itunes=None):
     return parameters
 
 
+def sweep_sections(folder, header, netlist, vdd):
+    """Sections transfer, loop and noise of both ranges for the parameter file of make sweep."""
+    folder = Path(folder)
+    sections = {}
+    for range_h, suffix in ((1, "h"), (0, "l")):
+        transfers, loops, noises = [], [], []
+        for itune in LOOP_ITUNES:
+            tag = f"{itune * 1e6:g}u_{suffix}"
+            transfers.append(transfer_point(folder / f"transfer_{tag}", header, netlist, vdd, itune, range_h))
+            loops.append(loop_point(folder / f"loop_{tag}", header, netlist, vdd, itune, range_h))
+        for itune in NOISE_ITUNES:
+            tag = f"{itune * 1e6:g}u_{suffix}"
+            noises.append(noise_point(folder / f"noise_{tag}", header, netlist, vdd, itune, range_h))
+        sections[f"transfer_{suffix}"] = transfer_section(transfers)
+        sections[f"loop_{suffix}"] = loop_section(loops)
+        sections[f"noise_{suffix}"] = noise_section(noises)
+    return sections
+
+
+# y_from_y of the transfer points, one field a share
+SHARE_FIELDS = ("y_from_y_share_0", "y_from_y_share_half", "y_from_y_share_1")
+TRANSFER_SCALARS = ("x_v", "vref_v", "c1", "c2", "c12", "c21", "g1", "g2", "gm", "gx", "buffer_gain")
+TRANSFER_CURVES = ("z_from_y", "y_from_z", "z_from_z")
+LOOP_SCALARS = ("release_s", "release2_s", "preset_v", "side2_release2_v", "start_offset_v", "low_clamp_v",
+                "high_clamp_v",
+                "integrator_f", "droop_v_s")
+LOOP_CURVES = ("v1_amplitude", "held", "side2", "integrator_a", "ctrl", "ibt_share")
+
+
+def _one_range(points):
+    points = sorted(points, key=lambda point: point["itune"])
+    if len({point["range_h"] for point in points}) != 1:
+        raise ParameterError("a section mixes both ranges")
+    return points
+
+
+def transfer_section(points):
+    points = _one_range(points)
+    first = points[0]
+    for point in points:
+        if not np.allclose(point["offsets"], first["offsets"], atol=1e-9) or list(point["shares"]) != list(SHARES):
+            raise ParameterError("the transfer points differ in their offsets or shares")
+    section = {"itune_a": [point["itune"] for point in points], "offsets": list(first["offsets"]),
+               "shares": list(SHARES)}
+    for name in TRANSFER_SCALARS + TRANSFER_CURVES:
+        section[name] = [point[name] for point in points]
+    for index, name in enumerate(SHARE_FIELDS):
+        section[name] = [list(point["y_from_y"][index]) for point in points]
+    return section
+
+
+def loop_section(points):
+    points = _one_range(points)
+    section = {"itune_a": [point["itune"] for point in points]}
+    for name in LOOP_SCALARS + LOOP_CURVES:
+        section[name] = [point[name] for point in points]
+    return section
+
+
+def noise_section(points):
+    points = _one_range(points)
+    return {"itune_a": [point["itune"] for point in points],
+            "frequency_hz": [point["frequency"] for point in points],
+            "current_y_a": [point["current_y"] for point in points],
+            "current_z_a": [point["current_z"] for point in points]}
+
+
+def loop_points(values):
+    """The transfer and loop sections of a checked parameter file as the point lists of the settling model."""
+    found = {"transfer": {"points": []}, "loop": {"points": []}}
+    for range_h, suffix in ((1, "h"), (0, "l")):
+        transfer, loop = values.get(f"transfer_{suffix}"), values.get(f"loop_{suffix}")
+        if transfer is None or loop is None:
+            raise ParameterError(f"the parameter file lacks transfer_{suffix} or loop_{suffix}")
+        if list(transfer["shares"]) != list(SHARES):
+            raise ParameterError(f"transfer_{suffix}.shares is not {list(SHARES)}")
+        for index, itune in enumerate(transfer["itune_a"]):
+            point = {"itune": itune, "range_h": range_h, "offsets": transfer["offsets"], "shares": list(SHARES),
+                     "y_from_y": [transfer[name][index] for name in SHARE_FIELDS]}
+            point.update({name: transfer[name][index] for name in TRANSFER_SCALARS + TRANSFER_CURVES})
+            found["transfer"]["points"].append(point)
+        for index, itune in enumerate(loop["itune_a"]):
+            point = {"itune": itune, "range_h": range_h}
+            point.update({name: loop[name][index] for name in LOOP_SCALARS + LOOP_CURVES})
+            found["loop"]["points"].append(point)
+    return found
+
+
 FIELDS = {
     "transfer": ("itune", "range_h", "x_v", "vref_v", "c1", "c2", "c12", "c21", "g1", "g2", "gm", "gx",
                  "buffer_gain"),
     "noise": ("itune", "range_h", "frequency", "current_y", "current_z"),
-    "loop": ("itune", "range_h", "release_s", "release2_s", "preset_v", "start_offset_v", "low_clamp_v",
+    "loop": ("itune", "range_h", "release_s", "release2_s", "preset_v", "side2_release2_v", "start_offset_v", "low_clamp_v",
              "high_clamp_v", "integrator_f", "droop_v_s"),
 }
 CURVES = {
@@ -309,28 +409,3 @@ def validate(parameters):
     if keys["noise"] != keys["transfer"] or not keys["loop"] <= keys["transfer"]:
         raise ParameterError("the sections hold different points")
     return parameters
-
-
-def _environment(name):
-    value = os.environ.get(f"SIGNOFF_{name}")
-    if not value:
-        raise ParameterError(f"SIGNOFF_{name} is not set")
-    return value
-
-
-def main():
-    folder = Path(_environment("DIR"))
-    vdd = float(_environment("VDD"))
-    parameters = extract(folder, Path(_environment("HEADER")), Path(_environment("NETLIST")), vdd, POINTS,
-                         LOOP_POINTS)
-    (folder / "loop_parameters.json").write_text(json.dumps(parameters, indent=1))
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"extract_cpu_s = {used.ru_utime + used.ru_stime:.4g}")
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except ParameterError as error:
-        print(f"extract_loop: {error}", file=sys.stderr)
-        sys.exit(1)

@@ -75,6 +75,33 @@ SCHEMAS = {
         },
     },
 }
+
+# the amplitude loop's block benches, one section a range
+LOOP_COLUMNS = 5
+STEERING_COLUMNS = 25
+for suffix in ("h", "l"):
+    SCHEMAS[f"transfer_{suffix}"] = {
+        "grid": "itune_a",
+        "axes": {"offsets": "finite", "shares": "finite"},
+        "fields": {
+            **{name: ("finite", None) for name in ("x_v", "vref_v", "c12", "c21", "g1", "g2")},
+            **{name: ("positive", None) for name in ("c1", "c2", "gm", "gx", "buffer_gain")},
+            **{name: ("finite", "offsets") for name in ("y_from_y_share_0", "y_from_y_share_half",
+                                                        "y_from_y_share_1", "z_from_y", "y_from_z",
+                                                        "z_from_z")},
+        },
+    }
+    SCHEMAS[f"loop_{suffix}"] = {
+        "grid": "itune_a",
+        "axes": {},
+        "fields": {
+            **{name: ("positive", None) for name in ("release_s", "release2_s", "preset_v", "side2_release2_v", "high_clamp_v",
+                                                     "integrator_f", "droop_v_s")},
+            **{name: ("finite", None) for name in ("start_offset_v", "low_clamp_v")},
+            **{name: ("finite", LOOP_COLUMNS) for name in ("v1_amplitude", "held", "side2", "integrator_a")},
+            **{name: ("finite", STEERING_COLUMNS) for name in ("ctrl", "ibt_share")},
+        },
+    }
 REQUIRED = ("core", "swing", "bank", "bias")
 
 

@@ -84,11 +84,14 @@ def net_conductance(core, amplitude, share):
     curves = np.asarray(core["y_from_y"])
     shares = np.asarray(core["shares"])
     share = min(max(share, shares[0]), shares[-1])
-    curve = np.array([np.interp(share, shares, curves[:, index]) for index in range(len(offsets))])
+    above = min(max(int(np.searchsorted(shares, share)), 1), len(shares) - 1)
+    weight = (share - shares[above - 1]) / (shares[above] - shares[above - 1])
+    curve = (1 - weight) * curves[above - 1] + weight * curves[above]
 
     # the dc slope misses the node's ac loss, so the curve is moved by the difference at an even split
     middle = curves[len(shares) // 2]
-    dc_slope = np.polyfit(offsets[np.abs(offsets) < 0.021], middle[np.abs(offsets) < 0.021], 1)[0]
+    near = np.abs(offsets) < 0.021
+    dc_slope = np.polyfit(offsets[near], middle[near], 1)[0]
     return describing_conductance(offsets, curve, amplitude) - (core["g1"] + dc_slope)
 
 
@@ -102,10 +105,12 @@ def small_signal_rate(core):
     return float(roots.real.max())
 
 
-def growth_rate(core, amplitude, share):
-    """dA/dt over A, the envelope equation's right-hand side."""
-    change = net_conductance(core, amplitude, share) - net_conductance(core, SMALL, 0.5)
-    return small_signal_rate(core) + 0.5 * change / core["c1"]
+def growth_rate(core, amplitude, share, base=None):
+    """dA/dt over A, the envelope equation's right-hand side; base is the rate at an even split and
+    small amplitude, computed when not given."""
+    if base is None:
+        base = small_signal_rate(core) - 0.5 * net_conductance(core, SMALL, 0.5) / core["c1"]
+    return base + 0.5 * net_conductance(core, amplitude, share) / core["c1"]
 
 
 def _interp_clamped(x, xs, ys):
@@ -136,19 +141,19 @@ def integrator_table(loop):
     return held_points[order], rising(np.asarray(loop["integrator_a"])[order])
 
 
-def _integrator_current(loop, held):
+def _integrator_current(table, held):
     """Static integrator current against the held half difference, linear beyond the top point."""
-    held_points, current = integrator_table(loop)
+    held_points, current = table
     if held > held_points[-1]:
         slope = (current[-1] - current[-2]) / (held_points[-1] - held_points[-2])
         return float(current[-1] + slope * (held - held_points[-1]))
     return float(np.interp(held, held_points, current))
 
 
-def _detector_target(loop, v1_amplitude):
-    """Held half difference that the detector settles at for a V1 amplitude, a straight-line fit."""
-    slope, offset = np.polyfit(loop["v1_amplitude"], loop["held"], 1)
-    return max(slope * v1_amplitude + offset, 0.0)
+def lines(loop):
+    """Straight-line fits of the held half difference against the V1 amplitude (the detector) and of
+    side2 against the held half difference, which also serve below the loop bench's smallest amplitude."""
+    return np.polyfit(loop["v1_amplitude"], loop["held"], 1), np.polyfit(loop["held"], loop["side2"], 1)
 
 
 def simulate(parameters, itune, range_h, cycles):
@@ -158,6 +163,9 @@ def simulate(parameters, itune, range_h, cycles):
     period = 2 * math.pi / angular_frequency(parameters, itune, range_h)
     step = period / STEPS
     count = int(math.ceil(cycles * STEPS))
+    base = small_signal_rate(core) - 0.5 * net_conductance(core, SMALL, 0.5) / core["c1"]
+    detector, proportional = lines(loop)
+    table = integrator_table(loop)
 
     # states held until the first release, then the envelope runs with the integrator held at its preset
     amplitude = 0.0
@@ -171,22 +179,26 @@ def simulate(parameters, itune, range_h, cycles):
                 amplitude = abs(loop["start_offset_v"])
 
             # peak detector: the charger follows a rise within the step, the droop limits a fall
-            target = _detector_target(loop, core["buffer_gain"] * amplitude)
+            target = max(np.polyval(detector, core["buffer_gain"] * amplitude), 0.0)
             held = target if target > held else max(target, held - loop["droop_v_s"] * step)
 
             # integrator: preset while held, then charge plus the proportional step on side2
-            side2 = _interp_clamped(held, loop["held"], loop["side2"])
+            # Under the hold side2 settles slowly from the supply ramp against the held capacitor,
+            # so the charge is taken at the side2 of the power-up run. Once released, side2 follows
+            # the detector within a cycle.
+            side2 = np.polyval(proportional, held)
             if t < loop["release2_s"]:
-                charge = loop["preset_v"] - side2
+                control = loop["preset_v"]
+                charge = loop["preset_v"] - loop["side2_release2_v"]
             else:
-                charge += _integrator_current(loop, held) / loop["integrator_f"] * step
-            control = charge + side2
+                charge += _integrator_current(table, held) / loop["integrator_f"] * step
+                control = charge + side2
             if control < loop["low_clamp_v"] or control > loop["high_clamp_v"]:
                 control = min(max(control, loop["low_clamp_v"]), loop["high_clamp_v"])
                 charge = control - side2
 
             share = _interp_clamped(control, loop["ctrl"], loop["ibt_share"])
-            amplitude *= math.exp(growth_rate(core, amplitude, share) * step)
+            amplitude *= math.exp(growth_rate(core, amplitude, share, base) * step)
         else:
             share = float("nan")
         times.append(t)

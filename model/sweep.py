@@ -4,15 +4,33 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import frequency, parameters, quadrature  # noqa: E402
+from model import extract_loop, frequency, noise, parameters, quadrature, settling, spectrum  # noqa: E402
 
 ITUNE_MIN = 0.5e-6
 ITUNE_MAX = 32e-6
 POINTS = 33
 BANDS = {1: (200e3, 800e3), 0: (50e3, 200e3)}
+
+# The long spectrum takes seconds a point, so it runs on every eighth point of the grid and is
+# interpolated in log ITUNE between them.
+SPECTRUM_EVERY = 8
+NOISE_OFFSET_HZ = 10e3
+
+# the settling model and the long spectra read the loop sections as point lists, once a file
+_LOOP_POINTS = {}
+_THD = {}
+
+
+def _loop_points(values):
+    key = id(values)
+    if key not in _LOOP_POINTS:
+        _LOOP_POINTS[key] = (values, extract_loop.loop_points(values))
+    return _LOOP_POINTS[key][1]
 
 
 def point(values, itune, range_h):
@@ -29,8 +47,30 @@ def point(values, itune, range_h):
     }
 
 
-# further effects add their own columns here, each a function of (values, itune, range_h)
-COLUMNS = [point]
+def settling_figures(values, itune, range_h):
+    """Start-up of the envelope model from the supply ramp, counted as the osc bench counts it."""
+    found = settling.figures(_loop_points(values), itune, range_h)
+    return {"cycles90": found["cycles90"], "cycles_settle": found["cycles_settle"], "overshoot": found["overshoot"]}
+
+
+def noise_estimate(values, itune, range_h):
+    return {"noise_dbc_hz": noise.dbc_hz(values, itune, range_h, NOISE_OFFSET_HZ)}
+
+
+def long_spectrum(values, itune, range_h):
+    """THD of V1 from the two-state equation, interpolated in log ITUNE between every eighth grid point."""
+    key = (id(values), range_h)
+    if key not in _THD:
+        itunes = grid()[::SPECTRUM_EVERY]
+        if itunes[-1] != grid()[-1]:
+            itunes.append(grid()[-1])
+        found = [spectrum.harmonics(_loop_points(values), value, range_h)["thd_pct"] for value in itunes]
+        _THD[key] = (values, np.log(itunes), np.array(found))
+    _, where, thd = _THD[key]
+    return {"thd_pct": float(np.interp(math.log(itune), where, thd))}
+
+
+COLUMNS = [point, settling_figures, noise_estimate, long_spectrum]
 
 
 def grid():
@@ -51,35 +91,60 @@ def sweep(files):
     return rows
 
 
+def band_itune(chosen, frequency_hz):
+    """ITUNE in uA at which the model reaches a frequency, interpolated in log ITUNE, or None outside the sweep."""
+    rates = np.array([row["f_khz"] * 1e3 for row in chosen])
+    itunes = np.array([row["itune_ua"] for row in chosen])
+    if not rates[0] <= frequency_hz <= rates[-1] or np.any(np.diff(rates) <= 0):
+        return None
+    return float(np.exp(np.interp(math.log(frequency_hz), np.log(rates), np.log(itunes))))
+
+
+def _span(values, digits=3):
+    return f"{min(values):.{digits}g} to {max(values):.{digits}g}"
+
+
 def summary(rows, files):
     lines = [
-        "| Corner | Range | f at 0.5 uA (kHz) | f at 32 uA (kHz) | Band covered | Phase error (deg) | V1/V2 |",
-        "|---|---|---|---|---|---|---|",
+        "| Corner | Range | ITUNE at band edges (uA) | Phase error (deg) | V1/V2 | THD (%) | cycles90 "
+        "| cycles_settle | Overshoot | Noise estimate (dBc/Hz at 10 kHz) |",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
     for corner in dict.fromkeys(row["corner"] for row in rows):
         for name, range_h in (("H", 1), ("L", 0)):
             chosen = [row for row in rows if row["corner"] == corner and row["range"] == name]
-            low, high = chosen[0]["f_khz"], chosen[-1]["f_khz"]
             band = BANDS[range_h]
-            covered = "yes" if low * 1e3 <= band[0] and high * 1e3 >= band[1] else "no"
+            edges = [band_itune(chosen, edge) for edge in band]
+            edge_text = " and ".join("outside" if edge is None else f"{edge:.3g}" for edge in edges)
             inside = [row for row in chosen if band[0] <= row["f_khz"] * 1e3 <= band[1]] or chosen
-            phases = [row["phase_err_deg"] for row in inside]
-            ratios = [row["ratio"] for row in inside]
-            lines.append(f"| {corner} | {name} | {low:.4g} | {high:.4g} | {covered} | "
-                         f"{min(phases):.3g} to {max(phases):.3g} | {min(ratios):.3g} to {max(ratios):.3g} |")
-    lines += ["", "Phase error and ratio are taken over the points inside each band. Parameter files: "
-              + ", ".join(str(path) for path in files) + "."]
+            worst_phase = max(inside, key=lambda row: abs(row["phase_err_deg"]))["phase_err_deg"]
+            lines.append(
+                f"| {corner} | {name} | {edge_text} | {worst_phase:.3g} | {_span([row['ratio'] for row in inside])} "
+                f"| {max(row['thd_pct'] for row in inside):.3g} | {max(row['cycles90'] for row in inside):.3g} "
+                f"| {max(row['cycles_settle'] for row in inside):.3g} | {max(row['overshoot'] for row in inside):.4g} "
+                f"| {max(row['noise_dbc_hz'] for row in inside):.4g} |")
+    lines += [
+        "",
+        "Every figure is from the model, over the ITUNE points whose frequency lies inside the band "
+        "(50 to 200 kHz in range L, 200 to 800 kHz in range H). The phase error is the point farthest from "
+        "90 degrees, V1/V2 its span, and THD, cycles90, cycles_settle, overshoot and noise the worst point. "
+        f"THD comes from the two-state equation at every {SPECTRUM_EVERY}th ITUNE point, interpolated "
+        "between them, and leaves out the output buffer's own distortion. The noise figure is an estimate "
+        "from .noise on the opened loop, because ngspice has no periodic noise analysis. Parameter files: "
+        + ", ".join(str(path) for path in files) + ".",
+    ]
     return "\n".join(lines) + "\n"
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="model frequency, phase error and ratio against ITUNE")
+    parser = argparse.ArgumentParser(description="model frequency, phase error, settling, noise and THD against ITUNE")
     parser.add_argument("files", nargs="+", type=Path, help="parameter files, one a corner")
     parser.add_argument("--out", type=Path, required=True, help="folder for sweep.csv and summary.md")
     arguments = parser.parse_args(argv)
     try:
         rows = sweep(arguments.files)
-    except (parameters.ParameterError, frequency.ModelError) as problem:
+    except (parameters.ParameterError, frequency.ModelError, settling.ModelError, noise.NoiseError,
+            extract_loop.ParameterError) as problem:
         print(f"sweep: {problem}", file=sys.stderr)
         return 1
     arguments.out.mkdir(parents=True, exist_ok=True)

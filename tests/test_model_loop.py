@@ -6,7 +6,7 @@ import pytest
 
 from tests.test_model_frequency import C1, C2, GM, RX, ideal
 
-from model import extract_loop, noise, settling, spectrum
+from model import extract_loop, noise, parameters, settling, spectrum, sweep
 from model.extract_loop import ParameterError
 
 BOLTZMANN = 1.380649e-23
@@ -34,12 +34,12 @@ def loop_point(gain=1.0, reference=0.1, transconductance=0.0, proportional=0.0):
     held = gain * v1
     return {
         "itune": 8e-6, "range_h": 1, "release_s": 2e-6, "release2_s": 4e-6, "preset_v": 0.5,
-        "start_offset_v": 0.02, "low_clamp_v": 0.0, "high_clamp_v": 1.0,
+        "side2_release2_v": 0.3, "start_offset_v": 0.02, "low_clamp_v": 0.0, "high_clamp_v": 1.0,
         "v1_amplitude": v1.tolist(), "held": held.tolist(),
         "side2": (0.3 + proportional * (held - reference)).tolist(),
         "integrator_a": (transconductance * (held - reference)).tolist(),
         "integrator_f": 10e-12, "droop_v_s": 1e4,
-        "ctrl": [0.0, 1.0], "ibt_share": [1.0, 0.0],
+        "ctrl": np.linspace(0.0, 1.0, 25).tolist(), "ibt_share": np.linspace(1.0, 0.0, 25).tolist(),
     }
 
 
@@ -86,6 +86,24 @@ def test_loop_settles_where_the_detector_meets_the_reference(gain):
     result = settling.figures(parameters, 8e-6, 1, cycles=1500)
     assert result["final_v"] == pytest.approx(0.1 / gain, rel=0.01)
     assert settling.balance_amplitude(parameters, 8e-6, 1) == pytest.approx(0.1 / gain, rel=1e-6)
+
+
+def test_integrator_keeps_the_charge_that_side2_left_under_the_hold():
+    # share = 1 - control, no integrator current and a flat side2, so control only moves at the release
+    loop = loop_point(transconductance=0.0)
+    loop["side2"] = [0.3] * 5
+    loop["side2_release2_v"] = 0.32
+    t, _, shares, _ = settling.simulate(parameters_with(linear_core(negative=0.0, steering=8e-6), loop), 8e-6, 1, 20)
+    held = (t >= loop["release_s"]) & (t < loop["release2_s"])
+    released = t >= loop["release2_s"]
+    assert shares[held] == pytest.approx(1 - 0.5)
+    assert shares[released] == pytest.approx(1 - (0.5 - 0.32 + 0.3))
+
+
+def test_side2_line_serves_below_the_smallest_amplitude():
+    loop = loop_point(proportional=0.5)
+    _, proportional = settling.lines(loop)
+    assert np.polyval(proportional, 0.0) == pytest.approx(0.3 - 0.5 * 0.1)
 
 
 def test_figures_refuse_an_envelope_that_never_settles():
@@ -212,3 +230,67 @@ def test_truncated_or_garbled_records_raise(tmp_path):
         extract_loop.read_columns(short, 2, None)
     with pytest.raises(ParameterError):
         extract_loop.read_columns(tmp_path / "missing.txt", 2, None)
+
+
+# sections of the parameter file
+
+def sections_of(core, loop, suffix="h"):
+    higher_core = dict(copy.deepcopy(core), itune=32e-6)
+    higher_loop = dict(copy.deepcopy(loop), itune=32e-6)
+    return {f"transfer_{suffix}": extract_loop.transfer_section([core, higher_core]),
+            f"loop_{suffix}": extract_loop.loop_section([higher_loop, loop])}
+
+
+def test_sections_pass_the_schema_and_give_back_their_points():
+    core, loop = linear_core(), loop_point(transconductance=2e-8)
+    low = dict(copy.deepcopy(core), range_h=0)
+    low_loop = dict(copy.deepcopy(loop), range_h=0)
+    values = {**sections_of(core, loop), **sections_of(low, low_loop, "l")}
+    for name, section in values.items():
+        parameters.check_section(name, section)
+    points = extract_loop.loop_points(values)
+    first = points["loop"]["points"][0]
+    assert first["itune"] == 8e-6 and first["range_h"] == 1
+    assert first["integrator_a"] == pytest.approx(loop["integrator_a"])
+    assert np.allclose(points["transfer"]["points"][0]["y_from_y"], core["y_from_y"])
+    assert [point["range_h"] for point in points["transfer"]["points"]] == [1, 1, 0, 0]
+
+
+@pytest.mark.parametrize("name, damage", [
+    ("loop_h", lambda s: s["held"][0].pop()),
+    ("loop_h", lambda s: s.pop("side2_release2_v")),
+    ("loop_h", lambda s: s["integrator_f"].__setitem__(0, -1e-12)),
+    ("loop_h", lambda s: s["ctrl"].__setitem__(1, s["ctrl"][1][:10])),
+    ("loop_h", lambda s: s.update(itune_a=[32e-6, 8e-6])),
+    ("transfer_h", lambda s: s["y_from_y_share_half"][1].append(0.0)),
+    ("transfer_h", lambda s: s["c1"].__setitem__(0, float("nan"))),
+    ("transfer_h", lambda s: s.update(offsets=s["offsets"][::-1])),
+    ("transfer_h", lambda s: s.update(spare=[1.0, 2.0])),
+])
+def test_bad_sections_raise(name, damage):
+    section = copy.deepcopy(sections_of(linear_core(), loop_point(transconductance=2e-8))[name])
+    damage(section)
+    with pytest.raises(parameters.ParameterError):
+        parameters.check_section(name, section)
+
+
+def test_sections_refuse_mixed_ranges_and_other_shares():
+    core, loop = linear_core(), loop_point()
+    with pytest.raises(ParameterError):
+        extract_loop.loop_section([loop, dict(copy.deepcopy(loop), range_h=0)])
+    values = {**sections_of(core, loop), **sections_of(core, loop, "l")}
+    values["transfer_h"]["shares"] = [0.0, 0.25, 1.0]
+    with pytest.raises(ParameterError):
+        extract_loop.loop_points(values)
+    with pytest.raises(ParameterError):
+        extract_loop.loop_points({key: value for key, value in values.items() if key != "loop_l"})
+
+
+# sweep
+
+def test_band_edges_follow_a_power_law():
+    # f = 100 kHz (ITUNE / 1 uA) ** 0.5
+    rows = [{"itune_ua": itune, "f_khz": 100 * itune ** 0.5} for itune in (value * 1e6 for value in sweep.grid())]
+    assert sweep.band_itune(rows, 200e3) == pytest.approx(4.0, rel=1e-9)
+    assert sweep.band_itune(rows, 40e3) is None
+    assert sweep.band_itune(rows[::-1], 200e3) is None

@@ -79,7 +79,9 @@ rforce ydrive y 1g
 ezrest z 0 vref 0 1
 
 * ctrlo held through rhold for the integrator current, free when rhold is large
-vctrlo hold_source 0 {vdd / 2}
+* The hold ramps with the supply. Held at VDD/2 from the start, it left the integrator capacitor
+* charged to VDD/2, and side2 took over 60 cycles at ss_cold to charge it down from its own bias.
+vctrlo hold_source 0 pwl(0 0 {tramp} {vdd / 2})
 rhold hold_source ctrlo 1g
 vctrli ctrli 0 pwl(0 {vdd / 2} {t7} {vdd / 2} {t7 + tperiod} {vdd * 14 / 36} {tsweep} {vdd * 24 / 36})
 
@@ -96,7 +98,7 @@ save v(ctrlo) v(y) v(x) v(v1) i(vctrlo) i(vsenset) i(vsensel) v(ctrli) v(xloop.r
 alter vsine dc = 0
 tran $&tstep_power $&tstop_power 0 $&tstep_power
 let offset = v(y) - v(x)
-wrdata power.txt v(xloop.release) v(xloop.release2) v(ctrlo) offset v(xloop.tap14) v(xloop.tap23)
+wrdata power.txt v(xloop.release) v(xloop.release2) v(ctrlo) offset v(xloop.tap14) v(xloop.tap23) v(xloop.side2)
 
 * integrator current with ctrlo held at mid window, for each sine amplitude
 alter vsine dc = 1
