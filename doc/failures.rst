@@ -577,3 +577,36 @@ A nested dc sweep of Y and CTRLI on the macro with its amplitude loop took 3.9 C
 nodes. Fix: the transfer and noise benches leave the amplitude loop out and split IBA between
 IBT and IBL with two sinks. The steering pair's own split against CTRLI is read from a ramp in
 the loop bench.
+
+Side2 charged from the hold source in the loop bench
+----------------------------------------------------
+
+In the loop bench CTRLO was held at VDD/2 from the first time step, before the supply had ramped,
+so the integrator capacitor started with VDD/2 across it. Side2 then had to pull that charge off
+with its own bias of a few tens of nanoamps, which took about 60 cycles at ss_cold and ITUNE
+8 uA, longer than the first segment. The fit read +5.8 nA of static current at 0.9 of the
+reference amplitude (the wrong sign) and 4.95 pF for the 9 pF capacitor. Fix: the hold source
+ramps with the supply, so side2 sits at its own level before the sine starts.
+
+Integrator capacitance fitted across the detector's charge
+----------------------------------------------------------
+
+With side2 settled, most cycles of the loop bench hold a nearly flat side2, and the few that do
+not are the first cycles of each segment, where the detector is still charging and the static
+current moves with it. The shared-capacitance fit gave -3.7 pF at tt and -89 pF at ss_cold
+(ITUNE 8 uA). Fix: the first 12 cycles of every segment are left out of the fit, which then
+gives 8.1 pF at tt and 9.1 pF at ss_cold at every loop point of range H. A fitted capacitance
+outside half to twice the drawn one, or a static current that does not change sign across the
+amplitudes, now stops the extraction.
+
+Integrator charge taken at the static side2
+-------------------------------------------
+
+The settling model set the integrator's charge at the end of its hold from the static side2
+level. In the transistor start-up at tt and ITUNE 8 uA, side2 is still 8 mV above that level when
+the hold ends, because it settles from the supply ramp against the held 9 pF. Once the hold ends,
+CTRLO follows side2 down by those 8 mV within a cycle, the IBT share rises to about one half and
+the envelope grows 5 to 6 % a cycle. The model instead left CTRLO at the preset, where the share
+is 0.45, and the envelope decayed from 46 to 19 mV before the integrator turned it, so cycles90
+read 79 against 40. Fix: the loop bench records side2 in its power-up run, and the model takes
+the integrator's charge as the preset less side2 at the end of the hold.

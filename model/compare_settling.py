@@ -7,7 +7,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import extract_loop, parameters, settling  # noqa: E402
+from model import extract_loop, frequency, parameters, settling  # noqa: E402
 from sine import measure  # noqa: E402
 
 CYCLES = 300
@@ -46,7 +46,8 @@ def main():
     parser.add_argument("parameters", help="parameter file of the model_blocks bench at one corner")
     parser.add_argument("records", nargs="+", help="ITUNE,RANGE_H,osc.txt of the same corner")
     arguments = parser.parse_args()
-    points = extract_loop.loop_points(parameters.read(Path(arguments.parameters)))
+    values = parameters.read(Path(arguments.parameters))
+    points = extract_loop.loop_points(values)
 
     print("| ITUNE | range | cycles90 model | cycles90 transistor | settle model | settle transistor "
           "| overshoot model | overshoot transistor | V1 model mV | V1 transistor mV | envelope rms |")
@@ -54,9 +55,10 @@ def main():
     for entry in arguments.records:
         itune, range_h, record = entry.split(",", 2)
         itune, range_h = float(itune), int(float(range_h))
-        model = settling.figures(points, itune, range_h, CYCLES)
+        angular, _, _ = frequency.settled(values, itune, range_h, values["vdd"] / 18)
+        model = settling.figures(points, itune, range_h, CYCLES, angular)
         measured = transistor(record)
-        shape = shape_error(settling.envelope(points, itune, range_h, CYCLES), measured["envelope"])
+        shape = shape_error(settling.envelope(points, itune, range_h, CYCLES, angular), measured["envelope"])
         print(f"| {itune * 1e6:g} uA | {'H' if range_h else 'L'} | {model['cycles90']:.1f} | {measured['cycles90']:.1f} "
               f"| {model['cycles_settle']:.1f} | {measured['cycles_settle']:.1f} | {model['overshoot']:.3f} "
               f"| {measured['overshoot']:.3f} | {model['final_v'] * 1e3:.1f} | {measured['final_v'] * 1e3:.1f} "
@@ -66,7 +68,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (settling.ModelError, measure.MeasureError, parameters.ParameterError,
+    except (settling.ModelError, measure.MeasureError, parameters.ParameterError, frequency.ModelError,
             extract_loop.ParameterError) as error:
         print(f"compare_settling: {error}", file=sys.stderr)
         sys.exit(1)

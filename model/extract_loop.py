@@ -24,6 +24,9 @@ DROOP_SEGMENT = 4
 # cycles at the end of each segment that count as settled
 SETTLED_CYCLES = 10
 
+# cycles at the start of each segment left out of the fit, while the detector still charges
+SKIPPED_CYCLES = 12
+
 # extraction points of make sweep in each range, the loop and core at a few currents and the
 # noise at a few more, each interpolated in log ITUNE between them
 LOOP_ITUNES = (0.5e-6, 2e-6, 8e-6, 32e-6)
@@ -163,9 +166,19 @@ def read_loop(folder, vdd, itune, range_h, found):
     low_clamp = float(power[-1, 9])
     high_clamp = float(power[-1, 11])
 
-    # side2 is still settling from the supply ramp under the held integrator capacitor, and the
-    # integrator keeps the charge it has when its hold ends
-    side2_release2 = float(np.interp(release2, t, power[:, 13]))
+    # Side2 is still settling from the supply ramp under the held integrator capacitor, and the
+    # integrator keeps the charge that it has when its hold ends. Its time constant comes from the
+    # middle of the integrator hold, against the level that side2 reaches at the end of the run.
+    side2 = power[:, 13]
+    charge = float(np.interp(release2, t, power[:, 5] - side2))
+    span = release2 - release
+    window = (t > release + 0.2 * span) & (t < release2 - 0.1 * span)
+    excess = side2[window] - side2[-1]
+    if np.count_nonzero(window) < 5 or not (np.all(excess > 0) or np.all(excess < 0)):
+        raise ParameterError("side2 does not settle from one side during the integrator hold")
+    side2_tau = -1 / np.polyfit(t[window], np.log(np.abs(excess)), 1)[0]
+    if not 0 < side2_tau < 10 * span:
+        raise ParameterError(f"side2 settles with a time constant of {side2_tau * 1e6:.3g} us under the hold")
 
     # stepped sine: y, x, v1, half the held difference, integrator current, side2, ctrli, ibt, ibl
     steps = read_columns(Path(folder) / "steps.txt", 9, None)
@@ -173,14 +186,16 @@ def read_loop(folder, vdd, itune, range_h, found):
     v1, half, integ, side2 = steps[:, 5], steps[:, 7], steps[:, 9], steps[:, 11]
 
     # Fit the integrator current of every cycle as a static current for its segment plus the
-    # displacement current through the integrator capacitor while side2 moves.
+    # displacement current through the integrator capacitor while side2 moves. The first cycles
+    # of a segment are left out, because the static current follows the detector there. With them
+    # the fit gave -28 pF at ss_cold and 8 uA.
     boundaries = [found["sine_start"]]
     for _, length in SEGMENTS:
         boundaries.append(boundaries[-1] + length * found["segment_s"])
-    rows, currents, segment_of = [], [], []
+    rows, currents = [], []
     detector = []
     for index, (start, stop) in enumerate(zip(boundaries[:-1], boundaries[1:])):
-        edges, means = _cycle_means(t, [integ, half], start + period, stop, period)
+        edges, means = _cycle_means(t, [integ, half], start + SKIPPED_CYCLES * period, stop, period)
         side2_edges = np.interp(np.append(edges, edges[-1] + period), t, side2)
         slopes = np.diff(side2_edges) / period
         rows += [(index, slope) for slope in slopes]
@@ -230,7 +245,8 @@ def read_loop(folder, vdd, itune, range_h, found):
         "release_s": release,
         "release2_s": release2,
         "preset_v": preset,
-        "side2_release2_v": side2_release2,
+        "charge_v": charge,
+        "side2_tau_s": float(side2_tau),
         "start_offset_v": start_offset,
         "low_clamp_v": low_clamp,
         "high_clamp_v": high_clamp,
@@ -294,9 +310,8 @@ def sweep_sections(folder, header, netlist, vdd):
 SHARE_FIELDS = ("y_from_y_share_0", "y_from_y_share_half", "y_from_y_share_1")
 TRANSFER_SCALARS = ("x_v", "vref_v", "c1", "c2", "c12", "c21", "g1", "g2", "gm", "gx", "buffer_gain")
 TRANSFER_CURVES = ("z_from_y", "y_from_z", "z_from_z")
-LOOP_SCALARS = ("release_s", "release2_s", "preset_v", "side2_release2_v", "start_offset_v", "low_clamp_v",
-                "high_clamp_v",
-                "integrator_f", "droop_v_s")
+LOOP_SCALARS = ("release_s", "release2_s", "preset_v", "charge_v", "side2_tau_s", "start_offset_v",
+                "low_clamp_v", "high_clamp_v", "integrator_f", "droop_v_s")
 LOOP_CURVES = ("v1_amplitude", "held", "side2", "integrator_a", "ctrl", "ibt_share")
 
 
@@ -363,15 +378,15 @@ FIELDS = {
     "transfer": ("itune", "range_h", "x_v", "vref_v", "c1", "c2", "c12", "c21", "g1", "g2", "gm", "gx",
                  "buffer_gain"),
     "noise": ("itune", "range_h", "frequency", "current_y", "current_z"),
-    "loop": ("itune", "range_h", "release_s", "release2_s", "preset_v", "side2_release2_v", "start_offset_v", "low_clamp_v",
-             "high_clamp_v", "integrator_f", "droop_v_s"),
+    "loop": ("itune", "range_h", "release_s", "release2_s", "preset_v", "charge_v", "side2_tau_s", "start_offset_v",
+             "low_clamp_v", "high_clamp_v", "integrator_f", "droop_v_s"),
 }
 CURVES = {
     "transfer": ("offsets", "shares", "z_from_y", "y_from_z", "z_from_z"),
     "loop": ("v1_amplitude", "held", "side2", "integrator_a", "ctrl", "ibt_share"),
 }
 POSITIVE = {"transfer": ("c1", "c2", "gm", "gx", "buffer_gain"), "noise": ("frequency", "current_y", "current_z"),
-            "loop": ("release_s", "integrator_f", "droop_v_s")}
+            "loop": ("release_s", "integrator_f", "droop_v_s", "side2_tau_s")}
 
 
 def validate(parameters):

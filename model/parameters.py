@@ -95,8 +95,8 @@ for suffix in ("h", "l"):
         "grid": "itune_a",
         "axes": {},
         "fields": {
-            **{name: ("positive", None) for name in ("release_s", "release2_s", "preset_v", "side2_release2_v", "high_clamp_v",
-                                                     "integrator_f", "droop_v_s")},
+            **{name: ("positive", None) for name in ("release_s", "release2_s", "preset_v", "charge_v", "side2_tau_s",
+                                                     "high_clamp_v", "integrator_f", "droop_v_s")},
             **{name: ("finite", None) for name in ("start_offset_v", "low_clamp_v")},
             **{name: ("finite", LOOP_COLUMNS) for name in ("v1_amplitude", "held", "side2", "integrator_a")},
             **{name: ("finite", STEERING_COLUMNS) for name in ("ctrl", "ibt_share")},

@@ -156,11 +156,13 @@ def lines(loop):
     return np.polyfit(loop["v1_amplitude"], loop["held"], 1), np.polyfit(loop["held"], loop["side2"], 1)
 
 
-def simulate(parameters, itune, range_h, cycles):
-    """Envelope, detector, share and time at every step from the start of the supply ramp."""
+def simulate(parameters, itune, range_h, cycles, angular=None):
+    """Envelope, detector, share and time at every step from the start of the supply ramp, with the
+    cycles counted at angular, or at the small-signal core's w0 when it is not given."""
     core = _select(parameters["transfer"], itune, range_h)
     loop = _select(parameters["loop"], itune, range_h)
-    period = 2 * math.pi / angular_frequency(parameters, itune, range_h)
+    angular = angular_frequency(parameters, itune, range_h) if angular is None else angular
+    period = 2 * math.pi / angular
     step = period / STEPS
     count = int(math.ceil(cycles * STEPS))
     base = small_signal_rate(core) - 0.5 * net_conductance(core, SMALL, 0.5) / core["c1"]
@@ -170,6 +172,7 @@ def simulate(parameters, itune, range_h, cycles):
     # states held until the first release, then the envelope runs with the integrator held at its preset
     amplitude = 0.0
     held = 0.0
+    excursion = 0.0
     charge = None
     times, amplitudes, shares = [], [], []
     for index in range(count):
@@ -183,13 +186,15 @@ def simulate(parameters, itune, range_h, cycles):
             held = target if target > held else max(target, held - loop["droop_v_s"] * step)
 
             # integrator: preset while held, then charge plus the proportional step on side2
-            # Under the hold side2 settles slowly from the supply ramp against the held capacitor,
-            # so the charge is taken at the side2 of the power-up run. Once released, side2 follows
-            # the detector within a cycle.
+            # Under the hold, side2 settles against the held capacitor, so it follows the detector
+            # only with its time constant there, as an excursion from its power-up course. The
+            # integrator keeps the power-up run's charge less that excursion. Once released, side2
+            # follows the detector within a cycle.
             side2 = np.polyval(proportional, held)
             if t < loop["release2_s"]:
+                excursion += (proportional[0] * held - excursion) * (1 - math.exp(-step / loop["side2_tau_s"]))
                 control = loop["preset_v"]
-                charge = loop["preset_v"] - loop["side2_release2_v"]
+                charge = loop["charge_v"] - excursion
             else:
                 charge += _integrator_current(table, held) / loop["integrator_f"] * step
                 control = charge + side2
@@ -207,16 +212,16 @@ def simulate(parameters, itune, range_h, cycles):
     return np.array(times), np.array(amplitudes), np.array(shares), period
 
 
-def envelope(parameters, itune, range_h, cycles):
+def envelope(parameters, itune, range_h, cycles, angular=None):
     """Per-cycle amplitude of V1 from the start of the supply ramp, one value for each whole cycle."""
-    _, amplitudes, _, _ = simulate(parameters, itune, range_h, cycles)
+    _, amplitudes, _, _ = simulate(parameters, itune, range_h, cycles, angular)
     whole = len(amplitudes) // STEPS
     return amplitudes[:whole * STEPS].reshape(whole, STEPS).max(axis=1)
 
 
-def figures(parameters, itune, range_h, cycles=300):
+def figures(parameters, itune, range_h, cycles=300, angular=None):
     """cycles90, overshoot and cycles_settle of the model's envelope, counted as the osc bench counts them."""
-    per_cycle = envelope(parameters, itune, range_h, cycles)
+    per_cycle = envelope(parameters, itune, range_h, cycles, angular)
     final = float(np.mean(per_cycle[-FINAL_CYCLES:]))
     if not final > 0:
         raise ModelError("the envelope never grows")

@@ -49,7 +49,8 @@ def point(values, itune, range_h):
 
 def settling_figures(values, itune, range_h):
     """Start-up of the envelope model from the supply ramp, counted as the osc bench counts it."""
-    found = settling.figures(_loop_points(values), itune, range_h)
+    angular, _, _ = frequency.settled(values, itune, range_h, values["vdd"] / 18)
+    found = settling.figures(_loop_points(values), itune, range_h, angular=angular)
     return {"cycles90": found["cycles90"], "cycles_settle": found["cycles_settle"], "overshoot": found["overshoot"]}
 
 

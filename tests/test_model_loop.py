@@ -34,7 +34,7 @@ def loop_point(gain=1.0, reference=0.1, transconductance=0.0, proportional=0.0):
     held = gain * v1
     return {
         "itune": 8e-6, "range_h": 1, "release_s": 2e-6, "release2_s": 4e-6, "preset_v": 0.5,
-        "side2_release2_v": 0.3, "start_offset_v": 0.02, "low_clamp_v": 0.0, "high_clamp_v": 1.0,
+        "charge_v": 0.2, "side2_tau_s": 1e-6, "start_offset_v": 0.02, "low_clamp_v": 0.0, "high_clamp_v": 1.0,
         "v1_amplitude": v1.tolist(), "held": held.tolist(),
         "side2": (0.3 + proportional * (held - reference)).tolist(),
         "integrator_a": (transconductance * (held - reference)).tolist(),
@@ -92,12 +92,24 @@ def test_integrator_keeps_the_charge_that_side2_left_under_the_hold():
     # share = 1 - control, no integrator current and a flat side2, so control only moves at the release
     loop = loop_point(transconductance=0.0)
     loop["side2"] = [0.3] * 5
-    loop["side2_release2_v"] = 0.32
+    loop["charge_v"] = 0.18
     t, _, shares, _ = settling.simulate(parameters_with(linear_core(negative=0.0, steering=8e-6), loop), 8e-6, 1, 20)
     held = (t >= loop["release_s"]) & (t < loop["release2_s"])
     released = t >= loop["release2_s"]
     assert shares[held] == pytest.approx(1 - 0.5)
-    assert shares[released] == pytest.approx(1 - (0.5 - 0.32 + 0.3))
+    assert shares[released] == pytest.approx(1 - (0.18 + 0.3))
+
+
+def test_side2_excursion_under_the_hold_lowers_the_charge():
+    # side2 rises 0.5 V a volt of the held difference, and follows it with side2_tau_s under the hold
+    loop = loop_point(transconductance=0.0, proportional=0.5)
+    loop["side2_tau_s"] = 1e-9
+    t, amplitudes, shares, _ = settling.simulate(parameters_with(linear_core(negative=0.0), loop), 8e-6, 1, 20)
+    before = np.flatnonzero(t < loop["release2_s"])[-1]
+    held = amplitudes[before]
+    first = np.flatnonzero(t >= loop["release2_s"])[0]
+    side2 = 0.3 + 0.5 * (held - 0.1)
+    assert shares[first] == pytest.approx(1 - (0.2 - 0.5 * held + side2), abs=1e-3)
 
 
 def test_side2_line_serves_below_the_smallest_amplitude():
@@ -258,7 +270,8 @@ def test_sections_pass_the_schema_and_give_back_their_points():
 
 @pytest.mark.parametrize("name, damage", [
     ("loop_h", lambda s: s["held"][0].pop()),
-    ("loop_h", lambda s: s.pop("side2_release2_v")),
+    ("loop_h", lambda s: s.pop("charge_v")),
+    ("loop_h", lambda s: s["side2_tau_s"].__setitem__(1, 0.0)),
     ("loop_h", lambda s: s["integrator_f"].__setitem__(0, -1e-12)),
     ("loop_h", lambda s: s["ctrl"].__setitem__(1, s["ctrl"][1][:10])),
     ("loop_h", lambda s: s.update(itune_a=[32e-6, 8e-6])),
