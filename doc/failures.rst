@@ -610,3 +610,25 @@ the envelope grows 5 to 6 % a cycle. The model instead left CTRLO at the preset,
 is 0.45, and the envelope decayed from 46 to 19 mV before the integrator turned it, so cycles90
 read 79 against 40. Fix: the loop bench records side2 in its power-up run, and the model takes
 the integrator's charge as the preset less side2 at the end of the hold.
+
+Long spectrum beyond the swept span
+-----------------------------------
+
+At ff_cold, ITUNE 32 uA and range H, the two-state equation of the long spectrum stopped with a
+step size below the time resolution. The loop balances there at 114 mV at Y, and while the IBT
+share was still being searched the state left the swept span of 160 mV, where the ninth-order
+Chebyshev series of the transfer curves diverges. Fix: beyond the swept span each curve continues
+along its end tangent, which gives a THD of 0.51 % at that point.
+
+Settling in range L at low ITUNE
+--------------------------------
+
+At ITUNE 0.5 uA in range L the model's cycles90 is 82 against 69 from the transistors at tt and
+106 against 78 at ss_cold, so it misses the 30 % agreement at ss_cold. After the release the
+envelope falls to 7 to 19 mV for 20 to 40 cycles there. In the transistors the held difference
+then falls with it, from 54 to 11 mV within 20 cycles, because the idle monitors turn on their
+larger droop, and the integrator sees the full amplitude error. The model droops at the one rate
+read after a step down in the loop bench, so its detector holds a larger amplitude, its IBT share
+trails that of the transistors by 0.03 to 0.05 and its envelope turns later. Modelling the idle
+monitors needs a segment in the loop bench that stops V1 short of the holds for over 50 cycles.
+It was not done.

@@ -17,6 +17,10 @@ integrator. The equation holds while the growth per cycle is small against one.
 The small lags of the conveyor's copy and the OTA (the quadrature parts of gm and 1/Rx) add a growth of
 the same size as the node losses, so the rate at an even split and small amplitude is taken from the
 eigenvalue of the measured two-port, and G(A) adds only its change from there.
+
+The detector droops at the one rate that the loop bench reads after a step down. The idle monitors'
+larger droop, which starts when V1 has not reached a hold for 20 to 50 cycles, is left out, so the
+model is slow where the envelope falls for long after the release (range L at low ITUNE).
 """
 
 import math

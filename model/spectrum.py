@@ -37,11 +37,34 @@ DRIFT_LIMIT = 1e-5
 SECANT_STEPS = 6
 
 
+class Curve:
+    """Chebyshev series of a swept curve over its own span, continued by straight lines beyond it.
+
+    A state that leaves the swept span while the share is still being found would otherwise meet
+    the series' high powers, and the run diverged at ITUNE 32 uA in range H at ff_cold.
+    """
+
+    def __init__(self, offsets, current):
+        offsets = np.asarray(offsets, dtype=float)
+        self.series = chebyshev.Chebyshev.fit(offsets, np.asarray(current, dtype=float), DEGREE,
+                                              domain=[offsets[0], offsets[-1]])
+        self.low, self.high = offsets[0], offsets[-1]
+        slope = self.series.deriv()
+        self.edges = [(self.low, self.series(self.low), slope(self.low)),
+                      (self.high, self.series(self.high), slope(self.high))]
+
+    def __call__(self, v):
+        inside = self.series(np.clip(v, self.low, self.high))
+        (low, low_value, low_slope), (high, high_value, high_slope) = self.edges
+        return np.where(v < low, low_value + low_slope * (v - low),
+                        np.where(v > high, high_value + high_slope * (v - high), inside))
+
+    def deriv(self):
+        return self.series.deriv()
+
+
 def fit(offsets, current):
-    """Chebyshev series of a swept curve over its own span."""
-    offsets = np.asarray(offsets, dtype=float)
-    return chebyshev.Chebyshev.fit(offsets, np.asarray(current, dtype=float), DEGREE,
-                                   domain=[offsets[0], offsets[-1]])
+    return Curve(offsets, current)
 
 
 def static_harmonics(curve, amplitude, highest=HIGHEST, angles=256):

@@ -129,8 +129,9 @@ def summary(rows, files):
         "Every figure is from the model, over the ITUNE points whose frequency lies inside the band "
         "(50 to 200 kHz in range L, 200 to 800 kHz in range H). The phase error is the point farthest from "
         "90 degrees, V1/V2 its span, and THD, cycles90, cycles_settle, overshoot and noise the worst point. "
-        f"THD comes from the two-state equation at every {SPECTRUM_EVERY}th ITUNE point, interpolated "
-        "between them, and leaves out the output buffer's own distortion. The noise figure is an estimate "
+        f"THD comes from the two-state equation at one ITUNE point in {SPECTRUM_EVERY} and the last one, "
+        "interpolated in log ITUNE between them, and leaves out the output buffer's own distortion. Settling is "
+        "counted from the start of the supply ramp. The noise figure is an estimate "
         "from .noise on the opened loop, because ngspice has no periodic noise analysis. Parameter files: "
         + ", ".join(str(path) for path in files) + ".",
     ]

@@ -177,6 +177,15 @@ def test_static_cubic_gives_its_third_harmonic():
     assert sizes[2] < 1e-9
 
 
+def test_curve_continues_straight_beyond_its_span():
+    offsets = np.linspace(-0.16, 0.16, 33)
+    curve = spectrum.fit(offsets, offsets + 20 * offsets ** 3)
+    edge_slope = 1 + 60 * 0.16 ** 2
+    assert curve(0.1) == pytest.approx(0.1 + 20 * 0.1 ** 3, rel=1e-6)
+    assert curve(0.3) == pytest.approx(0.16 + 20 * 0.16 ** 3 + edge_slope * 0.14, rel=1e-6)
+    assert curve(-0.3) == pytest.approx(-(0.16 + 20 * 0.16 ** 3 + edge_slope * 0.14), rel=1e-6)
+
+
 def test_pure_loop_gives_no_distortion():
     core = linear_core(negative=0.0, steering=8e-6)
     parameters = parameters_with(core, loop_point(transconductance=2e-8))
