@@ -316,3 +316,65 @@ def test_band_edges_follow_a_power_law():
     assert sweep.band_itune(rows, 200e3) == pytest.approx(4.0, rel=1e-9)
     assert sweep.band_itune(rows, 40e3) is None
     assert sweep.band_itune(rows[::-1], 200e3) is None
+
+
+# loop bench records
+
+def write_records(folder, capacitance=9e-12, transconductance=2e-8):
+    """power.txt and steps.txt of a loop bench whose integrator draws transconductance (held - 0.1)
+    plus capacitance d(side2)/dt, with side2 lagging 0.3 + 0.2 held by five cycles."""
+    period = 1e-6
+    found = {"sine_start": 10e-6, "segment_s": 24 * period, "period_s": period}
+    lengths = [length for _, length in extract_loop.SEGMENTS]
+    boundaries = found["sine_start"] + np.cumsum([0] + lengths) * found["segment_s"]
+    found["sweep_start"], found["sweep_stop"] = boundaries[-1], boundaries[-1] + 10 * period
+
+    # power-up: releases at 20 and 30 us, side2 settling from above with 8 us
+    t = np.linspace(0, 100e-6, 2001)
+    release = np.clip((t - 20e-6) / 0.05e-6, 0, 1) * 1.8
+    release2 = np.clip((t - 30e-6) / 0.05e-6, 0, 1) * 1.8
+    side2 = 0.35 + 0.05 * np.exp(-t / 8e-6)
+    columns = [release, release2, np.full_like(t, 0.9), np.full_like(t, 0.05), np.full_like(t, 0.7),
+               np.full_like(t, 1.15), side2]
+    np.savetxt(folder / "power.txt", np.column_stack([part for column in columns for part in (t, column)]))
+
+    # stepped sine, the step down from 1.4 drooping over eight cycles
+    t = np.arange(0, found["sweep_stop"] + period / 40, period / 40)
+    segment = np.clip(np.searchsorted(boundaries, t, side="right") - 1, 0, len(lengths) - 1)
+    scale = np.array([amplitude for amplitude, _ in extract_loop.SEGMENTS])[segment]
+    held = 0.1 * scale
+    droop = segment == extract_loop.DROOP_SEGMENT
+    start = boundaries[extract_loop.DROOP_SEGMENT]
+    held[droop] = np.maximum(0.14 - 0.04 * (t[droop] - start) / (8 * period), 0.1)
+    target = 0.3 + 0.2 * held
+    side2 = np.empty_like(t)
+    side2[0] = target[0]
+    step = t[1] - t[0]
+    for index in range(1, len(t)):
+        side2[index] = side2[index - 1] + (target[index] - side2[index - 1]) * step / (5 * period)
+    current = transconductance * (held - 0.1) + capacitance * np.gradient(side2, t)
+    v1 = 0.5 + 0.1 * scale * np.sin(2 * np.pi * t / period)
+    ctrl = np.clip(0.7 + 0.5 * (t - found["sweep_start"]) / (10 * period), 0.7, 1.2)
+    share = (ctrl - 0.7) / 0.5
+    columns = [v1, v1, v1, held, current, side2, ctrl, 1e-6 * (1 - share), 1e-6 * share]
+    np.savetxt(folder / "steps.txt", np.column_stack([part for column in columns for part in (t, column)]))
+    return found
+
+
+def test_loop_record_gives_back_its_integrator(tmp_path):
+    found = write_records(tmp_path)
+    point = extract_loop.read_loop(tmp_path, 1.8, 8e-6, 1, found)
+    assert point["integrator_f"] == pytest.approx(9e-12, rel=0.02)
+    held = np.asarray(point["held"])
+    assert point["integrator_a"] == pytest.approx((2e-8 * (held - 0.1)).tolist(), abs=4e-11)
+    assert point["side2"] == pytest.approx((0.3 + 0.2 * held).tolist(), abs=1e-3)
+    assert point["side2_tau_s"] == pytest.approx(8e-6, rel=1e-3)
+    assert point["charge_v"] == pytest.approx(0.9 - 0.35 - 0.05 * math.exp(-30 / 8), abs=1e-4)
+    assert point["release_s"] == pytest.approx(20.025e-6, rel=1e-3)
+
+
+@pytest.mark.parametrize("capacitance, transconductance", [(30e-12, 2e-8), (9e-12, -2e-8)])
+def test_loop_record_with_a_wrong_capacitance_or_sign_raises(tmp_path, capacitance, transconductance):
+    found = write_records(tmp_path, capacitance, transconductance)
+    with pytest.raises(ParameterError):
+        extract_loop.read_loop(tmp_path, 1.8, 8e-6, 1, found)
