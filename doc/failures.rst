@@ -690,3 +690,58 @@ Three changes were run at this point. None is in the circuit, and no row guards 
   32 uA, where the balance sits 9 to 13 mV above VDD/2, was not run.
 
 Status: open, on the pending list.
+
+Side2 charged from the hold source in the loop bench
+----------------------------------------------------
+
+In the loop bench CTRLO was held at VDD/2 from the first time step, before the supply had ramped,
+so the integrator capacitor started with VDD/2 across it. Side2 then had to pull that charge off
+with its own bias of a few tens of nanoamps, which took about 60 cycles at ss_cold and ITUNE
+8 uA, longer than the first segment. The fit read +5.8 nA of static current at 0.9 of the
+reference amplitude (the wrong sign) and 4.95 pF for the 9 pF capacitor. Fix: the hold source
+ramps with the supply, so side2 sits at its own level before the sine starts.
+
+Integrator capacitance fitted across the detector's charge
+----------------------------------------------------------
+
+With side2 settled, most cycles of the loop bench hold a nearly flat side2, and the few that do
+not are the first cycles of each segment, where the detector is still charging and the static
+current moves with it. The shared-capacitance fit gave -3.7 pF at tt and -89 pF at ss_cold
+(ITUNE 8 uA). Fix: the first 12 cycles of every segment are left out of the fit, which then
+gives 8.1 pF at tt and 9.1 pF at ss_cold at every loop point of range H. A fitted capacitance
+outside half to twice the drawn one, or a static current that does not change sign across the
+amplitudes, now stops the extraction.
+
+Integrator charge taken at the static side2
+-------------------------------------------
+
+The settling model set the integrator's charge at the end of its hold from the static side2
+level. In the transistor start-up at tt and ITUNE 8 uA, side2 is still 8 mV above that level when
+the hold ends, because it settles from the supply ramp against the held 9 pF. Once the hold ends,
+CTRLO follows side2 down by those 8 mV within a cycle, the IBT share rises to about one half and
+the envelope grows 5 to 6 % a cycle. The model instead left CTRLO at the preset, where the share
+is 0.45, and the envelope decayed from 46 to 19 mV before the integrator turned it, so cycles90
+read 79 against 40. Fix: the loop bench records side2 in its power-up run, and the model takes
+the integrator's charge as the preset less side2 at the end of the hold.
+
+Long spectrum beyond the swept span
+-----------------------------------
+
+At ff_cold, ITUNE 32 uA and range H, the two-state equation of the long spectrum stopped with a
+step size below the time resolution. The loop balances there at 114 mV at Y, and while the IBT
+share was still being searched the state left the swept span of 160 mV, where the ninth-order
+Chebyshev series of the transfer curves diverges. Fix: beyond the swept span each curve continues
+along its end tangent, which gives a THD of 0.51 % at that point.
+
+Settling in range L at low ITUNE
+--------------------------------
+
+At ITUNE 0.5 uA in range L the model's cycles90 is 82 against 69 from the transistors at tt and
+106 against 78 at ss_cold, so it misses the 30 % agreement at ss_cold. After the release the
+envelope falls to 7 to 19 mV for 20 to 40 cycles there. In the transistors the held difference
+then falls with it, from 54 to 11 mV within 20 cycles, because the idle monitors turn on their
+larger droop, and the integrator sees the full amplitude error. The model droops at the one rate
+read after a step down in the loop bench, so its detector holds a larger amplitude, its IBT share
+trails that of the transistors by 0.03 to 0.05 and its envelope turns later. Modelling the idle
+monitors needs a segment in the loop bench that stops V1 short of the holds for over 50 cycles.
+It was not done.

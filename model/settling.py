@@ -17,6 +17,10 @@ integrator. The equation holds while the growth per cycle is small against one.
 The small lags of the conveyor's copy and the OTA (the quadrature parts of gm and 1/Rx) add a growth of
 the same size as the node losses, so the rate at an even split and small amplitude is taken from the
 eigenvalue of the measured two-port, and G(A) adds only its change from there.
+
+The detector droops at the one rate that the loop bench reads after a step down. The idle monitors'
+larger droop, which starts when V1 has not reached a hold for 20 to 50 cycles, is left out, so the
+model is slow where the envelope falls for long after the release (range L at low ITUNE).
 """
 
 import math
@@ -84,11 +88,14 @@ def net_conductance(core, amplitude, share):
     curves = np.asarray(core["y_from_y"])
     shares = np.asarray(core["shares"])
     share = min(max(share, shares[0]), shares[-1])
-    curve = np.array([np.interp(share, shares, curves[:, index]) for index in range(len(offsets))])
+    above = min(max(int(np.searchsorted(shares, share)), 1), len(shares) - 1)
+    weight = (share - shares[above - 1]) / (shares[above] - shares[above - 1])
+    curve = (1 - weight) * curves[above - 1] + weight * curves[above]
 
     # the dc slope misses the node's ac loss, so the curve is moved by the difference at an even split
     middle = curves[len(shares) // 2]
-    dc_slope = np.polyfit(offsets[np.abs(offsets) < 0.021], middle[np.abs(offsets) < 0.021], 1)[0]
+    near = np.abs(offsets) < 0.021
+    dc_slope = np.polyfit(offsets[near], middle[near], 1)[0]
     return describing_conductance(offsets, curve, amplitude) - (core["g1"] + dc_slope)
 
 
@@ -102,10 +109,12 @@ def small_signal_rate(core):
     return float(roots.real.max())
 
 
-def growth_rate(core, amplitude, share):
-    """dA/dt over A, the envelope equation's right-hand side."""
-    change = net_conductance(core, amplitude, share) - net_conductance(core, SMALL, 0.5)
-    return small_signal_rate(core) + 0.5 * change / core["c1"]
+def growth_rate(core, amplitude, share, base=None):
+    """dA/dt over A, the envelope equation's right-hand side; base is the rate at an even split and
+    small amplitude, computed when not given."""
+    if base is None:
+        base = small_signal_rate(core) - 0.5 * net_conductance(core, SMALL, 0.5) / core["c1"]
+    return base + 0.5 * net_conductance(core, amplitude, share) / core["c1"]
 
 
 def _interp_clamped(x, xs, ys):
@@ -136,32 +145,38 @@ def integrator_table(loop):
     return held_points[order], rising(np.asarray(loop["integrator_a"])[order])
 
 
-def _integrator_current(loop, held):
+def _integrator_current(table, held):
     """Static integrator current against the held half difference, linear beyond the top point."""
-    held_points, current = integrator_table(loop)
+    held_points, current = table
     if held > held_points[-1]:
         slope = (current[-1] - current[-2]) / (held_points[-1] - held_points[-2])
         return float(current[-1] + slope * (held - held_points[-1]))
     return float(np.interp(held, held_points, current))
 
 
-def _detector_target(loop, v1_amplitude):
-    """Held half difference that the detector settles at for a V1 amplitude, a straight-line fit."""
-    slope, offset = np.polyfit(loop["v1_amplitude"], loop["held"], 1)
-    return max(slope * v1_amplitude + offset, 0.0)
+def lines(loop):
+    """Straight-line fits of the held half difference against the V1 amplitude (the detector) and of
+    side2 against the held half difference, which also serve below the loop bench's smallest amplitude."""
+    return np.polyfit(loop["v1_amplitude"], loop["held"], 1), np.polyfit(loop["held"], loop["side2"], 1)
 
 
-def simulate(parameters, itune, range_h, cycles):
-    """Envelope, detector, share and time at every step from the start of the supply ramp."""
+def simulate(parameters, itune, range_h, cycles, angular=None):
+    """Envelope, detector, share and time at every step from the start of the supply ramp, with the
+    cycles counted at angular, or at the small-signal core's w0 when it is not given."""
     core = _select(parameters["transfer"], itune, range_h)
     loop = _select(parameters["loop"], itune, range_h)
-    period = 2 * math.pi / angular_frequency(parameters, itune, range_h)
+    angular = angular_frequency(parameters, itune, range_h) if angular is None else angular
+    period = 2 * math.pi / angular
     step = period / STEPS
     count = int(math.ceil(cycles * STEPS))
+    base = small_signal_rate(core) - 0.5 * net_conductance(core, SMALL, 0.5) / core["c1"]
+    detector, proportional = lines(loop)
+    table = integrator_table(loop)
 
     # states held until the first release, then the envelope runs with the integrator held at its preset
     amplitude = 0.0
     held = 0.0
+    excursion = 0.0
     charge = None
     times, amplitudes, shares = [], [], []
     for index in range(count):
@@ -171,22 +186,28 @@ def simulate(parameters, itune, range_h, cycles):
                 amplitude = abs(loop["start_offset_v"])
 
             # peak detector: the charger follows a rise within the step, the droop limits a fall
-            target = _detector_target(loop, core["buffer_gain"] * amplitude)
+            target = max(np.polyval(detector, core["buffer_gain"] * amplitude), 0.0)
             held = target if target > held else max(target, held - loop["droop_v_s"] * step)
 
             # integrator: preset while held, then charge plus the proportional step on side2
-            side2 = _interp_clamped(held, loop["held"], loop["side2"])
+            # Under the hold, side2 settles against the held capacitor, so it follows the detector
+            # only with its time constant there, as an excursion from its power-up course. The
+            # integrator keeps the power-up run's charge less that excursion. Once released, side2
+            # follows the detector within a cycle.
+            side2 = np.polyval(proportional, held)
             if t < loop["release2_s"]:
-                charge = loop["preset_v"] - side2
+                excursion += (proportional[0] * held - excursion) * (1 - math.exp(-step / loop["side2_tau_s"]))
+                control = loop["preset_v"]
+                charge = loop["charge_v"] - excursion
             else:
-                charge += _integrator_current(loop, held) / loop["integrator_f"] * step
-            control = charge + side2
+                charge += _integrator_current(table, held) / loop["integrator_f"] * step
+                control = charge + side2
             if control < loop["low_clamp_v"] or control > loop["high_clamp_v"]:
                 control = min(max(control, loop["low_clamp_v"]), loop["high_clamp_v"])
                 charge = control - side2
 
             share = _interp_clamped(control, loop["ctrl"], loop["ibt_share"])
-            amplitude *= math.exp(growth_rate(core, amplitude, share) * step)
+            amplitude *= math.exp(growth_rate(core, amplitude, share, base) * step)
         else:
             share = float("nan")
         times.append(t)
@@ -195,16 +216,16 @@ def simulate(parameters, itune, range_h, cycles):
     return np.array(times), np.array(amplitudes), np.array(shares), period
 
 
-def envelope(parameters, itune, range_h, cycles):
+def envelope(parameters, itune, range_h, cycles, angular=None):
     """Per-cycle amplitude of V1 from the start of the supply ramp, one value for each whole cycle."""
-    _, amplitudes, _, _ = simulate(parameters, itune, range_h, cycles)
+    _, amplitudes, _, _ = simulate(parameters, itune, range_h, cycles, angular)
     whole = len(amplitudes) // STEPS
     return amplitudes[:whole * STEPS].reshape(whole, STEPS).max(axis=1)
 
 
-def figures(parameters, itune, range_h, cycles=300):
+def figures(parameters, itune, range_h, cycles=300, angular=None):
     """cycles90, overshoot and cycles_settle of the model's envelope, counted as the osc bench counts them."""
-    per_cycle = envelope(parameters, itune, range_h, cycles)
+    per_cycle = envelope(parameters, itune, range_h, cycles, angular)
     final = float(np.mean(per_cycle[-FINAL_CYCLES:]))
     if not final > 0:
         raise ModelError("the envelope never grows")

@@ -6,7 +6,7 @@ import pytest
 
 from tests.test_model_frequency import C1, C2, GM, RX, ideal
 
-from model import extract_loop, noise, settling, spectrum
+from model import extract_loop, noise, parameters, settling, spectrum, sweep
 from model.extract_loop import ParameterError
 
 BOLTZMANN = 1.380649e-23
@@ -34,12 +34,12 @@ def loop_point(gain=1.0, reference=0.1, transconductance=0.0, proportional=0.0):
     held = gain * v1
     return {
         "itune": 8e-6, "range_h": 1, "release_s": 2e-6, "release2_s": 4e-6, "preset_v": 0.5,
-        "start_offset_v": 0.02, "low_clamp_v": 0.0, "high_clamp_v": 1.0,
+        "charge_v": 0.2, "side2_tau_s": 1e-6, "start_offset_v": 0.02, "low_clamp_v": 0.0, "high_clamp_v": 1.0,
         "v1_amplitude": v1.tolist(), "held": held.tolist(),
         "side2": (0.3 + proportional * (held - reference)).tolist(),
         "integrator_a": (transconductance * (held - reference)).tolist(),
         "integrator_f": 10e-12, "droop_v_s": 1e4,
-        "ctrl": [0.0, 1.0], "ibt_share": [1.0, 0.0],
+        "ctrl": np.linspace(0.0, 1.0, 25).tolist(), "ibt_share": np.linspace(1.0, 0.0, 25).tolist(),
     }
 
 
@@ -86,6 +86,36 @@ def test_loop_settles_where_the_detector_meets_the_reference(gain):
     result = settling.figures(parameters, 8e-6, 1, cycles=1500)
     assert result["final_v"] == pytest.approx(0.1 / gain, rel=0.01)
     assert settling.balance_amplitude(parameters, 8e-6, 1) == pytest.approx(0.1 / gain, rel=1e-6)
+
+
+def test_integrator_keeps_the_charge_that_side2_left_under_the_hold():
+    # share = 1 - control, no integrator current and a flat side2, so control only moves at the release
+    loop = loop_point(transconductance=0.0)
+    loop["side2"] = [0.3] * 5
+    loop["charge_v"] = 0.18
+    t, _, shares, _ = settling.simulate(parameters_with(linear_core(negative=0.0, steering=8e-6), loop), 8e-6, 1, 20)
+    held = (t >= loop["release_s"]) & (t < loop["release2_s"])
+    released = t >= loop["release2_s"]
+    assert shares[held] == pytest.approx(1 - 0.5)
+    assert shares[released] == pytest.approx(1 - (0.18 + 0.3))
+
+
+def test_side2_excursion_under_the_hold_lowers_the_charge():
+    # side2 rises 0.5 V a volt of the held difference, and follows it with side2_tau_s under the hold
+    loop = loop_point(transconductance=0.0, proportional=0.5)
+    loop["side2_tau_s"] = 1e-9
+    t, amplitudes, shares, _ = settling.simulate(parameters_with(linear_core(negative=0.0), loop), 8e-6, 1, 20)
+    before = np.flatnonzero(t < loop["release2_s"])[-1]
+    held = amplitudes[before]
+    first = np.flatnonzero(t >= loop["release2_s"])[0]
+    side2 = 0.3 + 0.5 * (held - 0.1)
+    assert shares[first] == pytest.approx(1 - (0.2 - 0.5 * held + side2), abs=1e-3)
+
+
+def test_side2_line_serves_below_the_smallest_amplitude():
+    loop = loop_point(proportional=0.5)
+    _, proportional = settling.lines(loop)
+    assert np.polyval(proportional, 0.0) == pytest.approx(0.3 - 0.5 * 0.1)
 
 
 def test_figures_refuse_an_envelope_that_never_settles():
@@ -145,6 +175,15 @@ def test_static_cubic_gives_its_third_harmonic():
     sizes = spectrum.static_harmonics(curve, amplitude)
     assert sizes[3] == pytest.approx(100 * third * amplitude ** 2 / (4 * first), rel=0.02)
     assert sizes[2] < 1e-9
+
+
+def test_curve_continues_straight_beyond_its_span():
+    offsets = np.linspace(-0.16, 0.16, 33)
+    curve = spectrum.fit(offsets, offsets + 20 * offsets ** 3)
+    edge_slope = 1 + 60 * 0.16 ** 2
+    assert curve(0.1) == pytest.approx(0.1 + 20 * 0.1 ** 3, rel=1e-6)
+    assert curve(0.3) == pytest.approx(0.16 + 20 * 0.16 ** 3 + edge_slope * 0.14, rel=1e-6)
+    assert curve(-0.3) == pytest.approx(-(0.16 + 20 * 0.16 ** 3 + edge_slope * 0.14), rel=1e-6)
 
 
 def test_pure_loop_gives_no_distortion():
@@ -212,3 +251,130 @@ def test_truncated_or_garbled_records_raise(tmp_path):
         extract_loop.read_columns(short, 2, None)
     with pytest.raises(ParameterError):
         extract_loop.read_columns(tmp_path / "missing.txt", 2, None)
+
+
+# sections of the parameter file
+
+def sections_of(core, loop, suffix="h"):
+    higher_core = dict(copy.deepcopy(core), itune=32e-6)
+    higher_loop = dict(copy.deepcopy(loop), itune=32e-6)
+    return {f"transfer_{suffix}": extract_loop.transfer_section([core, higher_core]),
+            f"loop_{suffix}": extract_loop.loop_section([higher_loop, loop])}
+
+
+def test_sections_pass_the_schema_and_give_back_their_points():
+    core, loop = linear_core(), loop_point(transconductance=2e-8)
+    low = dict(copy.deepcopy(core), range_h=0)
+    low_loop = dict(copy.deepcopy(loop), range_h=0)
+    values = {**sections_of(core, loop), **sections_of(low, low_loop, "l")}
+    for name, section in values.items():
+        parameters.check_section(name, section)
+    points = extract_loop.loop_points(values)
+    first = points["loop"]["points"][0]
+    assert first["itune"] == 8e-6 and first["range_h"] == 1
+    assert first["integrator_a"] == pytest.approx(loop["integrator_a"])
+    assert np.allclose(points["transfer"]["points"][0]["y_from_y"], core["y_from_y"])
+    assert [point["range_h"] for point in points["transfer"]["points"]] == [1, 1, 0, 0]
+
+
+@pytest.mark.parametrize("name, damage", [
+    ("loop_h", lambda s: s["held"][0].pop()),
+    ("loop_h", lambda s: s.pop("charge_v")),
+    ("loop_h", lambda s: s["side2_tau_s"].__setitem__(1, 0.0)),
+    ("loop_h", lambda s: s["integrator_f"].__setitem__(0, -1e-12)),
+    ("loop_h", lambda s: s["ctrl"].__setitem__(1, s["ctrl"][1][:10])),
+    ("loop_h", lambda s: s.update(itune_a=[32e-6, 8e-6])),
+    ("transfer_h", lambda s: s["y_from_y_share_half"][1].append(0.0)),
+    ("transfer_h", lambda s: s["c1"].__setitem__(0, float("nan"))),
+    ("transfer_h", lambda s: s.update(offsets=s["offsets"][::-1])),
+    ("transfer_h", lambda s: s.update(spare=[1.0, 2.0])),
+])
+def test_bad_sections_raise(name, damage):
+    section = copy.deepcopy(sections_of(linear_core(), loop_point(transconductance=2e-8))[name])
+    damage(section)
+    with pytest.raises(parameters.ParameterError):
+        parameters.check_section(name, section)
+
+
+def test_sections_refuse_mixed_ranges_and_other_shares():
+    core, loop = linear_core(), loop_point()
+    with pytest.raises(ParameterError):
+        extract_loop.loop_section([loop, dict(copy.deepcopy(loop), range_h=0)])
+    values = {**sections_of(core, loop), **sections_of(core, loop, "l")}
+    values["transfer_h"]["shares"] = [0.0, 0.25, 1.0]
+    with pytest.raises(ParameterError):
+        extract_loop.loop_points(values)
+    with pytest.raises(ParameterError):
+        extract_loop.loop_points({key: value for key, value in values.items() if key != "loop_l"})
+
+
+# sweep
+
+def test_band_edges_follow_a_power_law():
+    # f = 100 kHz (ITUNE / 1 uA) ** 0.5
+    rows = [{"itune_ua": itune, "f_khz": 100 * itune ** 0.5} for itune in (value * 1e6 for value in sweep.grid())]
+    assert sweep.band_itune(rows, 200e3) == pytest.approx(4.0, rel=1e-9)
+    assert sweep.band_itune(rows, 40e3) is None
+    assert sweep.band_itune(rows[::-1], 200e3) is None
+
+
+# loop bench records
+
+def write_records(folder, capacitance=9e-12, transconductance=2e-8):
+    """power.txt and steps.txt of a loop bench whose integrator draws transconductance (held - 0.1)
+    plus capacitance d(side2)/dt, with side2 lagging 0.3 + 0.2 held by five cycles."""
+    period = 1e-6
+    found = {"sine_start": 10e-6, "segment_s": 24 * period, "period_s": period}
+    lengths = [length for _, length in extract_loop.SEGMENTS]
+    boundaries = found["sine_start"] + np.cumsum([0] + lengths) * found["segment_s"]
+    found["sweep_start"], found["sweep_stop"] = boundaries[-1], boundaries[-1] + 10 * period
+
+    # power-up: releases at 20 and 30 us, side2 settling from above with 8 us
+    t = np.linspace(0, 100e-6, 2001)
+    release = np.clip((t - 20e-6) / 0.05e-6, 0, 1) * 1.8
+    release2 = np.clip((t - 30e-6) / 0.05e-6, 0, 1) * 1.8
+    side2 = 0.35 + 0.05 * np.exp(-t / 8e-6)
+    columns = [release, release2, np.full_like(t, 0.9), np.full_like(t, 0.05), np.full_like(t, 0.7),
+               np.full_like(t, 1.15), side2]
+    np.savetxt(folder / "power.txt", np.column_stack([part for column in columns for part in (t, column)]))
+
+    # stepped sine, the step down from 1.4 drooping over eight cycles
+    t = np.arange(0, found["sweep_stop"] + period / 40, period / 40)
+    segment = np.clip(np.searchsorted(boundaries, t, side="right") - 1, 0, len(lengths) - 1)
+    scale = np.array([amplitude for amplitude, _ in extract_loop.SEGMENTS])[segment]
+    held = 0.1 * scale
+    droop = segment == extract_loop.DROOP_SEGMENT
+    start = boundaries[extract_loop.DROOP_SEGMENT]
+    held[droop] = np.maximum(0.14 - 0.04 * (t[droop] - start) / (8 * period), 0.1)
+    target = 0.3 + 0.2 * held
+    side2 = np.empty_like(t)
+    side2[0] = target[0]
+    step = t[1] - t[0]
+    for index in range(1, len(t)):
+        side2[index] = side2[index - 1] + (target[index] - side2[index - 1]) * step / (5 * period)
+    current = transconductance * (held - 0.1) + capacitance * np.gradient(side2, t)
+    v1 = 0.5 + 0.1 * scale * np.sin(2 * np.pi * t / period)
+    ctrl = np.clip(0.7 + 0.5 * (t - found["sweep_start"]) / (10 * period), 0.7, 1.2)
+    share = (ctrl - 0.7) / 0.5
+    columns = [v1, v1, v1, held, current, side2, ctrl, 1e-6 * (1 - share), 1e-6 * share]
+    np.savetxt(folder / "steps.txt", np.column_stack([part for column in columns for part in (t, column)]))
+    return found
+
+
+def test_loop_record_gives_back_its_integrator(tmp_path):
+    found = write_records(tmp_path)
+    point = extract_loop.read_loop(tmp_path, 1.8, 8e-6, 1, found)
+    assert point["integrator_f"] == pytest.approx(9e-12, rel=0.02)
+    held = np.asarray(point["held"])
+    assert point["integrator_a"] == pytest.approx((2e-8 * (held - 0.1)).tolist(), abs=4e-11)
+    assert point["side2"] == pytest.approx((0.3 + 0.2 * held).tolist(), abs=1e-3)
+    assert point["side2_tau_s"] == pytest.approx(8e-6, rel=1e-3)
+    assert point["charge_v"] == pytest.approx(0.9 - 0.35 - 0.05 * math.exp(-30 / 8), abs=1e-4)
+    assert point["release_s"] == pytest.approx(20.025e-6, rel=1e-3)
+
+
+@pytest.mark.parametrize("capacitance, transconductance", [(30e-12, 2e-8), (9e-12, -2e-8)])
+def test_loop_record_with_a_wrong_capacitance_or_sign_raises(tmp_path, capacitance, transconductance):
+    found = write_records(tmp_path, capacitance, transconductance)
+    with pytest.raises(ParameterError):
+        extract_loop.read_loop(tmp_path, 1.8, 8e-6, 1, found)
