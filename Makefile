@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BLOCKS := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 
-.PHONY: all deps osc gds test pytest signoff blocks crossings sweep clean
+.PHONY: all deps osc gds test pytest signoff blocks crossings sweep datasheet clean
 
 all: osc
 
@@ -62,3 +62,12 @@ SWEEP_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 sweep: deps gds
 	signoff sim signoff/piazza_sine.toml model_blocks --corner $(SWEEP_CORNERS) --samples 0 -j 2 --out build/signoff/sweep
 	$(PYTHON) -m model.sweep build/signoff/sweep/spec/model_blocks/*/parameters.json --out build/sweep
+
+# datasheet plots: an osc grid at three corners on the extracted core, and the model's sweep
+DATASHEET_CORNERS := tt,ss_cold,ff_hot
+DATASHEET_ITUNE := 0.5e-6,2e-6,8e-6,32e-6
+
+datasheet: sweep
+	signoff sim signoff/piazza_sine.toml osc --corner $(DATASHEET_CORNERS) --samples 0 --at itune=$(DATASHEET_ITUNE) --at range_h=0,1 --at cycles=400 --at points=64 -j 4 --out build/signoff/datasheet
+	$(PYTHON) -m sine.datasheet plots --grid build/signoff/datasheet --sweep build/sweep/sweep.csv --parameters build/signoff/sweep/spec/model_blocks/tt/parameters.json --out doc
+	$(PYTHON_EXE) layout/area.py

@@ -7,9 +7,9 @@ piazza-sine oscillator started from a supply ramp
 
 * expected frequency from the typical tuning law, for run length and step only
 .param fexp={690e3 * (itune / 8e-6) ** 0.55 * (range_h > 0.5 ? 1 : 0.25)}
-.csparam tstop={tramp + cycles / fexp}
-.csparam tstep={1 / (fexp * points)}
-.csparam tavg={tramp + (cycles - 20) / fexp}
+.csparam tstop={tramp+cycles/fexp}
+.csparam tstep={1/(fexp*points)}
+.csparam tavg={tramp+(cycles-20)/fexp}
 
 * supply and references, ramped together from rest
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
