@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 import matplotlib
+import matplotlib.ticker
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -47,6 +48,7 @@ def grid_points(folder):
         t, v1, v2, _, _ = measure.load_wrdata(run / "osc.txt", 4)
         figures["thd_pct"] = measure.thd(t, v1)
         figures.update(measure.quadrature(t, v1, v2))
+        figures["phase_fund_signed_deg"] = figures["phase_fund_deg"] - 90
         points.append({"corner": found["corner"], "range_h": int(found["range_h"]),
                        "itune": float(found["itune"]), "figures": figures, "record": run / "osc.txt"})
     if not points:
@@ -113,22 +115,22 @@ def frequency_plot(points, rows, image):
     plt.close(figure)
 
 
-def against_frequency_plot(points, rows, key, label, limit, image):
-    figure, axes = plt.subplots(figsize=(6.5, 4.2))
-    for corner in CORNERS:
-        for range_h, style in ((1, "-"), (0, "--")):
+def against_frequency_plot(points, rows, key, label, limits, image, transistor_key=None):
+    figure, panels = plt.subplots(1, 2, figsize=(8, 3.8), sharey=True)
+    for axes, range_h in zip(panels, (0, 1)):
+        for corner in CORNERS:
             _, rate, value = _model(rows, corner, range_h, key)
-            axes.plot(rate, value, style, color=COLOURS[corner], linewidth=1,
-                      label=f"model, {corner}" if range_h else None)
-            _, rate, value = _transistor(points, corner, range_h, key)
-            axes.plot(rate, value, "o", color=COLOURS[corner], markersize=4,
-                      label=f"transistors, {corner}" if range_h else None)
-    axes.axhline(limit, color="grey", linewidth=0.8)
-    axes.set_xscale("log")
-    axes.set_xlabel("frequency (kHz)")
-    axes.set_ylabel(label)
-    axes.set_title(f"{label} against frequency, range H solid, range L dashed")
-    axes.legend(fontsize=7, ncol=2)
+            axes.plot(rate, value, "-", color=COLOURS[corner], linewidth=1, label=f"model, {corner}")
+            _, rate, value = _transistor(points, corner, range_h, transistor_key or key)
+            axes.plot(rate, value, "o", color=COLOURS[corner], markersize=4, label=f"transistors, {corner}")
+        for limit in limits:
+            axes.axhline(limit, color="grey", linewidth=0.8)
+        axes.set_xscale("log")
+        axes.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
+        axes.set_xlabel("frequency (kHz)")
+        axes.set_title(RANGES[range_h])
+    panels[0].set_ylabel(label)
+    panels[1].legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(image, dpi=80)
     plt.close(figure)
@@ -260,13 +262,15 @@ def characteristics(configuration, values):
 
 
 def _model_envelope(parameters, point):
-    """The settling model's per-cycle envelope beside a transistor start-up, or None without its sections."""
+    """The settling model's per-cycle envelope beside a transistor start-up, counted at the model's w0."""
+    from model import extract_loop, frequency, settling
     from model import parameters as parameter_file
-    from model import settling
 
     values = parameter_file.read(parameters)
-    cycles, amplitudes = settling.envelope(values, point["itune"], point["range_h"], 200)
-    return cycles, amplitudes
+    angular, _, _ = frequency.settled(values, point["itune"], point["range_h"], values["vdd"] / 18)
+    amplitudes = settling.envelope(extract_loop.loop_points(values), point["itune"], point["range_h"], 200,
+                                   angular=angular)
+    return np.arange(1, len(amplitudes) + 1) - 0.5, amplitudes
 
 
 def main(argv=None):
@@ -289,8 +293,9 @@ def main(argv=None):
         rows = sweep_rows(arguments.sweep)
         arguments.out.mkdir(parents=True, exist_ok=True)
         frequency_plot(points, rows, arguments.out / "frequency.png")
-        against_frequency_plot(points, rows, "thd_pct", "THD of V1 (%)", 1.5, arguments.out / "thd.png")
-        against_frequency_plot(points, rows, "phase_err_deg", "phase error (deg)", 2, arguments.out / "phase.png")
+        against_frequency_plot(points, rows, "thd_pct", "THD of V1 (%)", (1.5,), arguments.out / "thd.png")
+        against_frequency_plot(points, rows, "phase_err_deg", "lead of V1 over V2 less 90 deg", (-2, 2),
+                               arguments.out / "phase.png", "phase_fund_signed_deg")
         supply_plot(points, arguments.out / "supply.png")
         typical = next(point for point in points
                        if point["corner"] == "tt" and point["range_h"] == 1 and abs(point["itune"] / 8e-6 - 1) < 1e-6)
