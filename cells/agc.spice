@@ -77,6 +77,12 @@ xbotmd bottom_mirror bottom_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.
 xbotmo bottom_out bottom_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xbotchg bottom_hold bottom_out bottom_limit VSS sky130_fd_pr__nfet_01v8 w=0.55 l=1.3 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ about 50 na at balance
 xbotlim bottom_limit limit_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 125 na at most
+* The bottom hold returns to VDD and starts near it after the supply ramp. On its 4 pf in
+* range L it took about 20 us more than the power-up holds to reach the trough, and the loop
+* read a tiny amplitude meanwhile. Three more limit units join in range L, so the hold slews
+* as fast as on its 1 pf in range H.
+xbotlimsw bottom_limit range_n bottom_limit_l VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbotliml bottom_limit_l limit_gate VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three units more in range L
 xbotcap bottom_hold VDD sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pf
 xbotcapl bottom_hold bottom_switch sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6 $ 3 pf more in range L
 xbotsw bottom_switch RANGE VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
