@@ -690,3 +690,60 @@ Three changes were run at this point. None is in the circuit, and no row guards 
   32 uA, where the balance sits 9 to 13 mV above VDD/2, was not run.
 
 Status: open, on the pending list.
+
+Start-up overshoot at the top of ITUNE in range L
+-------------------------------------------------
+
+At ITUNE 32 uA in range L (310 to 450 kHz, above the band) the start overshot to 1.326 at tt and
+1.372 at ff_hot (osc deck of 400 cycles at 64 points, extracted core, amplitude loop before the
+integrator copies went to a sixteenth). The bottom hold returns to VDD, so it leaves the supply
+ramp near 1.6 V and must slew to the trough of V1 at the charger limit. On its 4 pF in range L
+that runs at 40 to 55 mV/us, so the hold reached the trough about 20 us after the integrator hold
+had released CTRLO, 8 cycles at 430 kHz. Meanwhile the held difference read a negative amplitude,
+and the proportional path and the integrator moved CTRLO 11 to 13 mV past its balance toward full
+IBT, where the envelope grows about 13 % a cycle. In range H the same limit on 1 pF reaches the
+trough within the power-up hold, and at lower ITUNE in range L the 20 us are fewer cycles.
+
+Three states of the circuit were run. Every figure is from the extracted core and the largest
+overshoot of V1 or V2.
+
+- Before the integrator change (copies of a single unit at a twelfth), the osc deck of 400 cycles
+  read 1.326 at tt and 1.372 at ff_hot, the figures on the pending list.
+- With the integrator copies at a sixteenth and the 8/2 detector mirrors the integrator winds a
+  quarter slower, and the 200-cycle osc bench read 1.000 at tt, 1.001 at ff_hot and ss_hot and
+  1.253 at ff_cold. With mismatch at ff_cold it read 1.132, 1.036 and 1.986 over seeds 1 to 3.
+  The cause was unchanged, so this was not a fix.
+- Fix: three more limit units join the bottom charger's sink in range L, switched by RANGE, so
+  the bottom hold slews as fast on its 4 pF as on its 1 pF in range H and reaches the trough
+  within the power-up hold. CTRLO is then released on a true amplitude reading.
+
+The fix reads (signoff sim, 200 cycles):
+
+
+Run                             Corner       Overshoot          Settle, cycles   V1, mV
+
+32 uA, L                        tt           1.059              22.9             103.2
+32 uA, L                        ss_cold      1.012              27.8             97.4
+32 uA, L                        ss_hot       1.064              25.9             99.0
+32 uA, L                        ff_cold      1.067              19.9             108.7
+32 uA, L                        ff_hot       1.063              22.0             110.2
+32 uA, L, seeds 1 to 3          ff_cold      1.095 to 1.167     21.4 to 27.8     100.2 to 111.9
+
+
+What remains is the dip before the loop takes over. The preset sits 8.5 mV above VDD/2 and the
+balance at 32 uA in range L about 1 mV below it, so the envelope falls to 23 to 34 mV during the
+integrator hold, and the integrator overshoots its balance while it brings V1 back. The final V1
+is 2 to 3 mV lower than before at ff, because the bottom hold now follows the trough more
+closely at 430 kHz. The tune bench at 32 uA in range L reads 110.3 mV at ff_hot and 97.4 mV at
+ss_cold.
+
+The added devices are off in range H. The rows that the amplitude loop touches read as before at
+the nominal corners: V1 96.7 mV at 8 uA in range H at ss_hot (overshoot 1.037, settle 22.8
+cycles), settle 89.5 cycles at 0.5 uA in range L at ss_cold and 83.9 at ss_hot (V1 90.5 and 87.7
+mV, steady within 0.8 and 1.4 %), V1 116.7 mV at 32 uA in range H at ff_hot, and the loop margin
+48.4 degrees at 32 uA in range H at ff_cold and 97.3 degrees at 0.5 uA in range L at ss_cold.
+The two new devices shift the mismatch draws of every later device in the netlist, so a seed
+after the change is a different sample from the same seed before it. At 8 uA in range H at
+ss_hot, seeds 1 to 3 now read overshoot 1.000 to 1.001, settle 24.3 to 40.4 cycles and V1 88.8
+to 99.4 mV. Before the change seed 1 read an overshoot of 1.116 and seed 3 a V1 of 86.1 mV. The
+own row overshoot_l_top now holds this start to 1.3.
