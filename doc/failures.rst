@@ -742,8 +742,9 @@ the nominal corners: V1 96.7 mV at 8 uA in range H at ss_hot (overshoot 1.037, s
 cycles), settle 89.5 cycles at 0.5 uA in range L at ss_cold and 83.9 at ss_hot (V1 90.5 and 87.7
 mV, steady within 0.8 and 1.4 %), V1 116.7 mV at 32 uA in range H at ff_hot, and the loop margin
 48.4 degrees at 32 uA in range H at ff_cold and 97.3 degrees at 0.5 uA in range L at ss_cold.
-The two new devices shift the mismatch draws of every later device in the netlist, so a seed
-after the change is a different sample from the same seed before it. At 8 uA in range H at
-ss_hot, seeds 1 to 3 now read overshoot 1.000 to 1.001, settle 24.3 to 40.4 cycles and V1 88.8
-to 99.4 mV. Before the change seed 1 read an overshoot of 1.116 and seed 3 a V1 of 86.1 mV. The
-own row overshoot_l_top now holds this start to 1.3.
+The recovery after a change of RANGE at 8 uA and tt reads 51.3 cycles, against 52.2 before
+(rangeswitch bench). The two new devices shift the mismatch draws of every later device in the
+netlist, so a seed after the change is a different sample from the same seed before it. At 8 uA
+in range H at ss_hot, seeds 1 to 3 now read overshoot 1.000 to 1.001, settle 24.3 to 40.4 cycles
+and V1 88.8 to 99.4 mV. Before the change seed 1 read an overshoot of 1.116 and seed 3 a V1 of
+86.1 mV. The own row overshoot_l_top now holds this start to 1.3.
