@@ -15,7 +15,7 @@ piazza-sine amplitude loop gain on the running oscillator
 .param divisor={range_h > 0.5 ? 80 : 160}
 .param settle={range_h > 0.5 ? 150 : 300}
 .param cycles={range_h > 0.5 ? 400 : 800}
-.param points={range_h > 0.5 ? 50 : 25}
+.param points={range_h > 0.5 ? 40 : 25}
 .param tsettle={settle / fexp}
 .param fbase={fexp / divisor}
 .csparam tstop={cycles / fexp}

@@ -3,7 +3,7 @@ piazza-sine oscillator started from a supply ramp
 .option num_threads=1
 
 .param vdd=1.8 itune=8e-6 range_h=1 f_target=0 iref=10e-6
-.param cycles=200 points=50 tramp=5e-6
+.param cycles=200 points=40 tramp=5e-6
 
 * expected frequency from the typical tuning law, for run length and step only
 .param fexp={690e3 * (itune / 8e-6) ** 0.55 * (range_h > 0.5 ? 1 : 0.25)}

@@ -11,7 +11,7 @@ piazza-sine range changes while running
 .param tlow={tramp + cycles / fhigh}
 .param thigh={tlow + cycles / flow}
 .csparam tstop={thigh + cycles / fhigh}
-.csparam tstep={1 / (fhigh * 50)}
+.csparam tstep={1 / (fhigh * 40)}
 
 * recorded from after the supply ramp, so the pin's own rise is not read as a change
 .csparam tsave={2 * tramp}

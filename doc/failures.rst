@@ -533,6 +533,13 @@ within 0.01 degree of the old ones, the thd bench at five corners from 19 runs t
 within 0.004 %, the range L agc runs from 377 to 170 CPU seconds with pm_deg within 0.8 degree
 (94.4 and 82.1 at ss_cold and ff_hot), and pytest from 75 to 28 s.
 
+With the model bench, its fault and the overshoot_l_top row in, ``signoff run`` of commit
+70e4d4f spent 1613 s on its rows, on a machine that also ran the model sweep, so the osc,
+rangeswitch and range H agc benches now run 40 points a cycle instead of 50. At ITUNE 8 uA in
+range H that moved the osc figures at ss_hot and ff_cold by at most 0.02 degree of phase, 0.03 mV
+of amplitude and 0.04 mV of sink margin, the recovery at ss_hot from 51.02 to 51.01 cycles, and
+the loop margin at 32 uA, ff_cold, from 48.39 to 48.50 degrees (``signoff sim``, one run each).
+
 Two first tries missed. Taken straight from the landing currents, the law put the ff_cold trim
 at 807.9 kHz, on the edge of the 1 % tolerance, so the table currents were moved to exactly 200
 and 800 kHz with the local exponent, and every nominal trim now lands within 0.07 %. Near 800 kHz

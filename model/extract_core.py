@@ -11,7 +11,7 @@ DECKS = ROOT / "benches" / "model"
 
 # the grid that every itune deck steps through, and the swing deck's amplitude steps
 ITUNE_GRID = [0.5e-6 * 2 ** (step / 2) for step in range(13)]
-AMPLITUDES = [0.01, 0.07, 0.10, 0.14]
+AMPLITUDES = [0.01, 0.07, 0.10, 0.14, 0.18]
 CORE_FREQUENCIES = 3
 
 

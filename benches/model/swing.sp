@@ -67,10 +67,11 @@ ciblb iblb 0 1p
 * drive frequency and the cycle count that steps the amplitude
 vfreq freq 0 dc 690e3
 bcycles cycles 0 v = v(freq) * time
-bamp amp 0 v = 0.01 + 0.06 * u(v(cycles) - 2) + 0.03 * u(v(cycles) - 4) + 0.04 * u(v(cycles) - 6)
+bamp amp 0 v = 0.01 + 0.06 * u(v(cycles) - 2) + 0.03 * u(v(cycles) - 4) + 0.04 * u(v(cycles) - 6) + 0.04 * u(v(cycles) - 8)
 
 * copy a, sine at y
-* The amplitude steps at zero crossings of the drive, 10, 70, 100 and 140 mv for two cycles each.
+* The amplitude steps at zero crossings of the drive, 10, 70, 100, 140 and 180 mv for two cycles each.
+* The last step covers a loop that settles well above its 100 mv, as after a bias slip.
 * The block settles within the first cycle of each step, so the second is measured.
 xa vdd vss ya za ydca zdca xva xa iaa ibta ibla corecopy iref={iref}
 bya ya ydca v = v(amp) * sin(2 * pi * v(cycles))
@@ -100,7 +101,7 @@ foreach itune_now 0.5e-6 0.70711e-6 1e-6 1.41421e-6 2e-6 2.82843e-6 4e-6 5.65685
   let f_high = 690e3 * ($itune_now / 8e-6) ^ 0.55
   alter @vfreq[dc] = f_high
   let tstep = 1 / (48 * f_high)
-  let tstop = 8.05 / f_high
+  let tstop = 10.05 / f_high
   tran $&tstep $&tstop 0 $&tstep
 
   * currents into the core, positive into the node

@@ -79,31 +79,133 @@ mismatch seeds at each corner, and its typical figure is the median of the three
 
 ## Typical performance
 
-@PLOTS@
+The curves below come from two runs on commit dc5ba96: an osc grid of `make datasheet` (the
+whole macro from a supply ramp, 400 cycles at 64 points a cycle, drawn core and bank from their
+extraction, at tt, ss_cold and ff_hot, ITUNE 0.5, 2, 8 and 32 uA in both ranges), drawn as
+points, and the model's sweep of `make sweep` (33 points a range), drawn as lines.
+
+![Frequency against ITUNE](frequency.png)
+
+![THD of V1 against frequency](thd.png)
+
+The model's THD leaves out the output buffer's own distortion, which is why the transistor points
+at the ss and ff corners lie above it in range L.
+
+![Phase error against frequency](phase.png)
+
+The phase points are the signed error of the fundamentals. The phase row takes the larger of
+that and the crossing-based error, which moves with HD2.
+
+![Start-up envelope](startup.png)
+
+![Spectrum of V1](spectrum.png)
+
+![The drawn CCCTA core and capacitor bank](core_layout.png)
 
 ## Output level and swing
 
-@OUTPUT@
+V1 and V2 are source followers from Y and Z, so both outputs sit about 0.5 V below the core's
+0.79 V level. Over the osc grid:
+
+| Corner | V1 DC level | V2 DC level | V1 lowest point | V1 highest point |
+|---|---|---|---|---|
+| ss_cold | 0.256 to 0.260 V | 0.264 to 0.268 V | 0.155 V | 0.357 V |
+| tt | 0.283 to 0.286 V | 0.291 to 0.300 V | 0.176 V | 0.391 V |
+| ff_hot | 0.302 to 0.311 V | 0.317 to 0.333 V | 0.192 V | 0.426 V |
+
+The amplitude loop holds V1 at VDD/18 (95 mV at 1.71 V, 100 mV at 1.8 V, 105 mV at 1.89 V). The
+detector's error lifts it to 101 to 117 mV at ITUNE 32 uA in range H, above the band. V2 follows
+V1 in the ratio 1/k1 (V1/V2 0.89 to 1.15 over the grid). A load must be capacitive, 5 pF at most,
+because each follower carries only 25 uA of sink current.
 
 ## Supply current
 
-@SUPPLY@
+At the lowest ITUNE the macro draws 167 to 178 uA, most of it set by IREF (the two buffers, the
+X reference and the detectors). The core and the amplitude loop add a share that follows ITUNE:
+
+| ITUNE | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| 0.5 uA | 167 uA | 172 uA | 178 uA |
+| 2 uA | 182 uA | 199 uA | 207 uA |
+| 8 uA | 200 uA | 241 uA | 308 uA |
+| 32 uA | 332 uA | 335 uA | 369 uA |
+
+RANGE does not change it by more than 0.5 uA. The curve is in the plot below.
+
+![Supply current against ITUNE](supply.png)
 
 ## Choosing ITUNE
 
-@ITUNE@
+Across a band the frequency follows ITUNE to the power 0.55 on average (0.25 to 0.85 locally),
+so the 4:1 band takes an 11:1 to 13:1 span of ITUNE, and process and temperature move the ITUNE
+for a given frequency by up to 2.6 times. The model's sweep gives the
+ITUNE at the band edges, each corner at its own supply and temperature:
+
+| Corner | Range L, 50 kHz | Range L, 200 kHz | Range H, 200 kHz | Range H, 800 kHz |
+|---|---|---|---|---|
+| ss_cold (1.71 V, 0 C) | 1.13 uA | 14.9 uA | 1.27 uA | 16.2 uA |
+| ss_hot (1.71 V, 85 C) | 1.34 uA | 18.3 uA | 1.5 uA | 19.8 uA |
+| tt (1.8 V, 27 C) | 0.883 uA | 9.82 uA | 1.0 uA | 11.4 uA |
+| ff_cold (1.89 V, 0 C) | 0.595 uA | 6.95 uA | 0.683 uA | 7.76 uA |
+| ff_hot (1.89 V, 85 C) | 0.694 uA | 9.41 uA | 0.807 uA | 10.4 uA |
+
+ITUNE is therefore meant to be trimmed on the chip, for instance by a current DAC in a frequency
+loop, and not set open loop. Every corner keeps margin inside 0.5 to 32 uA: range H reaches 102 to
+165 kHz at 0.5 uA and 1.15 to 1.65 MHz at 32 uA, range L 27 to 45 kHz and 308 to 448 kHz. Mismatch
+moves the frequency at a fixed ITUNE by up to 6 % (quad trim, ff_cold). The model is within 1.2 %
+of the transistors at every corner (model bench), so its sweep can stand in for a trim table.
 
 ## Power-up
 
-@POWERUP@
+At power-up a hold ties Y, Z and VREF to X (Y 50 mV above it) until a timer has run for about
+6 us on the smaller of IDET/64 and IAGC/16, so the hold outlasts the supply ramp and the settling
+of the ITUNE pin. The amplitude loop's integrator is then held for about 4 us at ITUNE 8 uA at a
+preset 8.5 mV above VDD/2, close to its balance, while the peak detectors find the first swing.
+The oscillation starts at about 0.5 to 0.7 of its final amplitude, and the loop brings V1 to its
+final value without clipping. Counted from the start of a 5 us supply ramp, V1 reaches 90 % of
+its final amplitude (cycles90) after:
+
+| ITUNE, range | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| 0.5 uA, L | 92 | 83 | 64 |
+| 2 uA, L | 51 | 50 | 41 |
+| 8 uA, L | 24 | 31 | 30 |
+| 32 uA, L | 28 | 23 | 22 |
+| 0.5 uA, H | 166 | 107 | 25 |
+| 2 uA, H | 80 | 105 | 41 |
+| 8 uA, H | 47 | 44 | 74 |
+| 32 uA, H | 77 | 50 | 29 |
+
+The start is slow at the bottom of range H, because the loop's integral zero falls with ITUNE and
+the integrator starts several millivolts off its balance there. The overshoot of the envelope
+stays at 1.06 or less, except at ITUNE 0.5 uA in range H at ff_hot (1.24).
 
 ## RANGE changes
 
-@RANGE@
+RANGE may change while the oscillator runs. The capacitor bank switches three further units of
+C_H onto Y and Z in range L, and the amplitude loop switches its integrator, hold and timer
+capacitors with it. V1 is back within 10 % of its final amplitude @RECOVER@ cycles after a change
+from H to L or from L to H at ITUNE 8 uA (rangeswitch bench). A switched plate that opens at a
+positive peak of Y floats down to about -0.2 V at the troughs, where its switch leaks 44 to 50 nS
+at 85 C for a millisecond or more after a change to range H. The rangeswitch bench includes one
+such change.
 
 ## Area
 
-@AREA@
+| Block | Width | Height | Area | Basis |
+|---|---|---|---|---|
+| CCCTA core (drawn) | 140.5 um | 137.6 um | 19,324 um2 | drawn cell |
+| capacitor bank (drawn) | 270.0 um | 297.7 um | 80,384 um2 | drawn cell |
+| bias mirror | | | about 43,000 um2 | estimate |
+| references (vcm) | | | about 16,000 um2 | estimate |
+| amplitude loop | | | about 51,000 um2 | estimate |
+| two buffers | | | about 3,300 um2 | estimate |
+| macro | | | about 0.21 mm2 | drawn cells and estimates |
+
+The estimates scale each undrawn block's gate area by the packing of the drawn core (13.7 times
+its gate area), its MIM area by that of the bank (2.18 times) and its poly resistors by a pitch of
+five widths (`layout/area.py`). The bias mirror's long 4/8 units under 32/1 cascodes dominate its
+figure, which a drawn mirror could cut.
 
 ## Model
 
