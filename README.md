@@ -51,50 +51,55 @@ amplitude pair (negative conductance on Y) and an equal loss pair.
 
 ## Results
 
-The figures below come from the CI run on a clean clone of commit 7ce9733 on 2026-12-25
-(`bash .ci/run`, `signoff run signoff/piazza_sine.toml`), which ended SIGNOFF OPEN with only
-model_freq open. That run simulates the drawn core and capacitor bank from their extraction and
-the other blocks (bias, references, amplitude loop, buffers) from their schematics, at the five
-corners of the limits (tt; ss at 1.71 V, 0 and 85 C; ff at 1.89 V, 0 and 85 C), with three fixed
-mismatch seeds on the rows that sample. A sampled row is judged on its seeds. The schematic
-column comes from `signoff sim` of every bench with `--schematic` on commit ce0dfaf, with the
-quad runs at tt and ss_cold from commit 85e4185 (64 points a cycle), at the same corners and
-seeds.
+The datasheet (`doc/datasheet.md`) is the reference for the macro: its electrical
+characteristics give every row with its least, typical and greatest figure, its limit and its
+source, and its plots show frequency, THD, phase error, supply current, start-up and spectrum
+against the model. The table below gives the worst figure of each row from the CI run on a clean
+clone of commit 2e8e0d6 on 2026-12-26 (`bash .ci/run`, `signoff run signoff/piazza_sine.toml`),
+which simulates the drawn core and capacitor bank from their extraction and the other blocks
+(bias, references, amplitude loop, buffers) from their schematics, at the five corners of the
+limits with three fixed mismatch seeds on the rows that sample. Every row of the specification
+and every own row is met there, and SIGNOFF PASS is its verdict for all three configurations.
+Of the stretch rows, thd_stretch and noise_stretch are missed and quad_thd is met. vcm_pm is read
+on the X buffer's schematic. The last sweep of every bench on
+the schematic (commit ce0dfaf, in the history of this file) came before the output buffer's
+wider sink and the amplitude loop's offset and range L changes, and was not repeated.
 
-| Row | Limit | Schematic, worst (where) | Extracted, least to greatest | Extracted, worst (where) | Status |
-|---|---|---|---|---|---|
-| function_tt | at least 80 and at most 100 deg | 89.57 (tt) | 90.1 to 90.1 | 90.1 (tt) | met |
-| function | at least 80 and at most 100 deg | 89.17 (ss cold) | 89.65 to 90.59 | 90.59 (ff cold) | met |
-| range_l_low | at most 50 kHz | 47.15 (ff cold, 0.5 uA L) | 27.32 to 44.71 | 44.71 (ff cold, 0.5 uA L) | met |
-| range_l_high | at least 200 kHz | 322.7 (ss hot, 32 uA L) | 308 to 448.1 | 308 (ss hot, 32 uA L) | met |
-| range_h_low | at most 200 kHz | 184.9 (ff cold, 0.5 uA H) | 102.5 to 165.4 | 165.4 (ff cold, 0.5 uA H) | met |
-| range_h_high | at least 800 kHz | 1265 (ss hot, 32 uA H) | 1154 to 1647 | 1154 (ss hot, 32 uA H) | met |
-| phase | at most 2 deg | 0.985 (tt, sample 2) | 0.3685 to 1.395 | 1.395 (tt, sample 2) | met |
-| ratio | at least 0.8 and at most 1.25 | 0.947 (tt) | 0.9297 to 1.053 | 0.9297 (ff cold) | met |
-| amplitude | at least 80 and at most 120 mV | 105.5 (ff cold) | 94.84 to 105.4 | 105.4 (ff cold) | met |
-| thd | at most 1.5 % | 0.717 (ff cold) | 0.5708 to 0.6484 | 0.6484 (ff hot) | met |
-| thd_stretch | at most 0.5 % | 0.717 (ff cold) | 0.5708 to 0.6484 | 0.6484 (ff hot) | missed (stretch) |
-| startup | at most 100 cycles | 90.51 (ff cold, sample 3) | 6.614 to 63.21 | 63.21 (ff hot, sample 1) | met |
-| loop_pm | at least 45 deg | 72.2 (ss hot, sample 3) | 67.04 to 80.14 | 67.04 (ss hot, sample 2) | met |
-| vcm_pm | at least 60 deg | 77.49 (ff cold) | 74.7 to 77.02 | 74.7 (ff cold) | met |
-| supply | at most 750 uA | 334.6 (tt, 32 uA H) | 334.5 to 334.5 | 334.5 (tt, 32 uA H) | met |
-| model_freq | at most 5 % |  | | | pending, no figure |
-| noise_stretch | at most -110 dBc/Hz |  | | | not measured (stretch) |
-| overshoot | at most 1.3 | 1.003 (ss cold, sample 3) | 1 to 1.21 | 1.21 (ss hot, sample 3) | met |
-| settle | at most 100 cycles | 90.51 (ff cold, sample 3) | 19.28 to 63.21 | 63.21 (ff hot, sample 1) | met |
-| buffer_room | at least 50 mV | 61.28 (ss hot) | 60.89 to 132 | 60.89 (ss hot) | met |
-| amplitude_l_low | at least 80 and at most 120 mV | 87.34 (ss hot, 0.5 uA L) | 87.76 to 101.7 | 87.76 (ss hot, 0.5 uA L) | met |
-| amplitude_h_high | at least 80 and at most 120 mV | 112.6 (ff hot, 32 uA H) | 98.64 to 112.4 | 112.4 (ff hot, 32 uA H) | met |
-| startup_l_low | at most 100 cycles | 85.13 (ss cold, 0.5 uA L) | 53.94 to 78 | 78 (ss cold, 0.5 uA L) | met |
-| startup_h_high | at most 100 cycles | 79.04 (ss cold, 32 uA H) | 27.69 to 66.84 | 66.84 (ss cold, 32 uA H) | met |
-| overshoot_l_low | at most 1.3 | 1.004 (ss hot, 0.5 uA L) | 1 to 1.003 | 1.003 (ss hot, 0.5 uA L) | met |
-| overshoot_h_high | at most 1.3 | 1.001 (ss cold, 32 uA H) | 1 to 1 | 1 (ss cold, 32 uA H) | met |
-| settle_l_low | at most 100 cycles | 85.13 (ss cold, 0.5 uA L) | 53.94 to 78 | 78 (ss cold, 0.5 uA L) | met |
-| settle_h_high | at most 100 cycles | 79.04 (ss cold, 32 uA H) | 27.69 to 66.84 | 66.84 (ss cold, 32 uA H) | met |
-| loop_pm_l_low | at least 45 deg | 89.71 (ff hot, 0.5 uA L) | 82.19 to 95.22 | 82.19 (ff hot, 0.5 uA L) | met |
-| loop_pm_h_high | at least 45 deg | 50.71 (ff cold, 32 uA H) | 47.47 to 91.77 | 47.47 (ff cold, 32 uA H) | met |
-| recover | at most 100 cycles | 50.26 (ss hot) | 34.27 to 46.02 | 46.02 (ss hot) | met |
-| quad_thd | at most 1.5 % | 1.082 (ff hot) | 0.3461 to 1.111 | 1.111 (ff hot) | met |
+| Row | Limit | Worst, extracted (where) | Status |
+|---|---|---|---|
+| function_tt | 80 to 100 deg | 90.11 (tt) | met |
+| function | 80 to 100 deg | 90.6 (ff cold) | met |
+| range_l_low | at most 50 kHz | 44.62 (ff cold) | met |
+| range_l_high | at least 200 kHz | 307.6 (ss hot) | met |
+| range_h_low | at most 200 kHz | 165.1 (ff cold) | met |
+| range_h_high | at least 800 kHz | 1152 (ss hot) | met |
+| phase | at most 2 deg | 1.211 (tt sample 3) | met |
+| ratio | 0.8 to 1.25 | 0.9304 (ff cold) | met |
+| amplitude | 80 to 120 mV | 106.5 (ff cold) | met |
+| thd | at most 1.5 % | 0.6798 (ff hot) | met |
+| thd_stretch | at most 0.5 % | 0.6798 (ff hot) | missed (stretch) |
+| startup | at most 100 cycles | 74.26 (ff hot sample 3) | met |
+| loop_pm | at least 45 deg | 67.95 (tt sample 2) | met |
+| vcm_pm | at least 60 deg | 74.7 (ff cold) | met |
+| supply | at most 750 uA | 334.9 (tt) | met |
+| model_freq | at most 5 % | 1.229 (ff cold) | met |
+| noise_stretch | at most -110 dBc/Hz | -83.4 (ff hot) | missed (stretch) |
+| loop_pm_l_low | at least 45 deg | 86.19 (ff hot) | met |
+| loop_pm_h_high | at least 45 deg | 48.5 (ff cold) | met |
+| recover | at most 100 cycles | 51.34 (tt) | met |
+| overshoot | at most 1.3 | 1.003 (ss cold sample 3) | met |
+| settle | at most 100 cycles | 74.26 (ff hot sample 3) | met |
+| buffer_room | at least 50 mV | 76.69 (ss hot) | met |
+| amplitude_l_low | 80 to 120 mV | 87.65 (ss hot) | met |
+| amplitude_h_high | 80 to 120 mV | 116.8 (ff hot) | met |
+| startup_l_low | at most 100 cycles | 89.36 (ss cold) | met |
+| startup_h_high | at most 100 cycles | 76.17 (ss cold) | met |
+| overshoot_l_low | at most 1.3 | 1.007 (ss hot) | met |
+| overshoot_l_top | at most 1.3 | 1.066 (ff cold) | met |
+| overshoot_h_high | at most 1.3 | 1.002 (ff cold) | met |
+| settle_l_low | at most 100 cycles | 89.36 (ss cold) | met |
+| settle_h_high | at most 100 cycles | 76.17 (ss cold) | met |
+| quad_thd | at most 1.5 % | 1.13 (ff hot) | met (stretch) |
 
 Both drawn cells pass DRC (KLayout deck and Magic), LVS and extraction in their own
 configurations, with their rows met at the five corners: gm times Rx of the core at ITUNE 8 uA
@@ -119,8 +124,9 @@ beside the X pocket, which keeps copy_n at 34 fF and copy_p at 30 fF.
 
 ![V1 and V2 from a supply ramp at the typical corner](doc/osc_tt.png)
 
-The plot is written by `make osc` (tt, ITUNE 8 uA, range H, with the core and the bank from
-their extraction) and copied to `doc/osc_tt.png`. The power-up hold keeps V1 and V2 at their
+The plot was written by `make osc` on commit 85e4185 (tt, ITUNE 8 uA, range H, with the core and
+the bank from their extraction), before the amplitude loop's offset and range L changes, and
+copied to `doc/osc_tt.png`. The power-up hold keeps V1 and V2 at their
 preset levels for about 20 us. The oscillation then starts at about 0.7 of its final amplitude,
 and the amplitude loop brings V1 to 90 % of its final 100.1 mV 40 cycles after the start of the
 supply ramp, with no overshoot (1.00). `make osc` does not fail on a missed row, because that is
@@ -140,25 +146,22 @@ and ss_cold). The ss_cold detector reference is VDD/18 at 1.71 V, 95 mV.
 
 ### Run time
 
-The CI run on a clean clone takes close to the budget of 30 minutes on 8 cores, and over it in
-the last two runs, which is on the pending list. Commit 2fbc177 took 1626 s (27 minutes), commit
-6d76c85 with the same benches 1891 s, and commit 7ce9733, whose rangeswitch, tune and thd runs
-are shorter, 1949 s, because the same runs took 20 to 55 % more CPU time in the later runs. The
-start-up benches run 200 cycles of the expected frequency at 50 points a cycle (the tune bench
-400 below 1 uA and 250 above), the trim search runs 100-cycle steps and a 250-cycle final run at
-64 points a cycle, and the agc bench starts its tones after 150 cycles in range H. CPU time per
-bench, estimated from the file times of each run folder of the run of commit 7ce9733:
+The CI run on a clean clone of commit 2e8e0d6 took 2797 s on 8 cores, well over the budget of
+30 minutes, which is on the pending list. Its rows took 2372 s and the two planted faults 329 s.
+The same rows had taken 1613 s in a `signoff run` of commit 70e4d4f a few hours earlier on the
+same machine: every run took 30 to 100 % longer in the CI run. Job minutes of each bench (the
+time from a run's deck to its last output, summed over the runs of the CI run of commit 2e8e0d6):
 
-| Bench | Runs | CPU min in all | CPU min a run |
+| Bench | Runs | Job minutes | Per run |
 |---|---|---|---|
-| agc | 25 | 58.9 | 2.35 |
-| osc | 30 | 30.1 | 1.00 |
-| quad | 20 | 72.1 | 3.61 |
-| rangeswitch | 5 | 15.5 | 3.10 |
-| thd | 5 | 16.2 | 3.24 |
-| tune | 20 | 36.9 | 1.85 |
-| vcm | 5 | 0.2 | 0.04 |
-| total | 110 | 230 | |
+| agc | 25 | 85.8 | 3.4 |
+| model | 5 | 15.6 | 3.1 |
+| osc | 35 | 52.9 | 1.5 |
+| quad | 20 | 68.8 | 3.4 |
+| rangeswitch | 5 | 26.6 | 5.3 |
+| thd | 5 | 24.0 | 4.8 |
+| tune | 20 | 37.3 | 1.9 |
+| vcm | 5 | 0.3 | 0.1 |
 
 ## Running it
 

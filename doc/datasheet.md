@@ -66,9 +66,47 @@ ITUNE and IREF must come from high-impedance sources. The testbenches feed them 
 
 ## Electrical characteristics
 
-@TABLE_INTRO@
+Every row of the specification and every own row, from the CI run on a clean clone of commit
+2e8e0d6 (`bash .ci/run`, `signoff run signoff/piazza_sine.toml`), at the five corners of the
+limits: tt (1.8 V, 27 C), ss_cold and ss_hot (ss, 1.71 V, 0 and 85 C, MIM and poly high) and
+ff_cold and ff_hot (ff, 1.89 V, 0 and 85 C, MIM and poly low). Min and Max run over the corners and,
+where the row samples, over three fixed mismatch seeds; Typ is the tt run.
 
-@TABLE@
+| Row | Condition | Min | Typ | Max | Limit | Source |
+|---|---|---|---|---|---|---|
+| function_tt | ITUNE 8 uA, range H, tt only | 90.11 | 90.11 | 90.11 | 80 to 100 deg | extracted |
+| function | ITUNE 8 uA, range H | 89.66 | 90.11 | 90.6 | 80 to 100 deg | extracted |
+| range_l_low | ITUNE 0.5 uA, range L | 27.33 | 35.28 | 44.62 | at most 50 kHz | extracted |
+| range_l_high | ITUNE 32 uA, range L | 307.6 | 380.1 | 446.6 | at least 200 kHz | extracted |
+| range_h_low | ITUNE 0.5 uA, range H | 102.5 | 131.5 | 165.1 | at most 200 kHz | extracted |
+| range_h_high | ITUNE 32 uA, range H | 1152 | 1415 | 1644 | at least 800 kHz | extracted |
+| phase | 800 kHz, range H, 3 seeds | 0.08161 | 1.115 | 1.211 | at most 2 deg | extracted |
+| ratio | 800 kHz, range H | 0.9304 | 0.9489 | 1.053 | 0.8 to 1.25 | extracted |
+| amplitude | ITUNE 8 uA, range H | 95.33 | 101.4 | 106.5 | 80 to 120 mV | extracted |
+| thd | 200 kHz, range H | 0.586 | 0.586 | 0.6798 | at most 1.5 % | extracted |
+| thd_stretch | 200 kHz, range H, stretch | 0.586 | 0.586 | 0.6798 | at most 0.5 % | extracted |
+| startup | ITUNE 8 uA, range H, 3 seeds | 24.23 | 54.47 | 74.26 | at most 100 cycles | extracted |
+| loop_pm | ITUNE 8 uA, range H, 3 seeds | 67.95 | 68.52 | 83.08 | at least 45 deg | extracted |
+| vcm_pm |  | 74.7 | 75.96 | 77.02 | at least 60 deg | schematic |
+| supply | ITUNE 32 uA, range H, tt only | 334.9 | 334.9 | 334.9 | at most 750 uA | extracted |
+| model_freq |  | 0.7784 | 0.9574 | 1.229 | at most 5 % | model against extracted |
+| noise_stretch | stretch | -90.15 | -86.15 | -83.4 | at most -110 dBc/Hz | model against extracted |
+| loop_pm_l_low | ITUNE 0.5 uA, range L | 86.19 | 94.39 | 97.28 | at least 45 deg | extracted |
+| loop_pm_h_high | ITUNE 32 uA, range H | 48.5 | 61.84 | 95.49 | at least 45 deg | extracted |
+| recover | ITUNE 8 uA, range H | 35.51 | 51.34 | 51.34 | at most 100 cycles | extracted |
+| overshoot | ITUNE 8 uA, range H, 3 seeds | 1 | 1 | 1.003 | at most 1.3 | extracted |
+| settle | ITUNE 8 uA, range H, 3 seeds | 24.23 | 54.47 | 74.26 | at most 100 cycles | extracted |
+| buffer_room | ITUNE 8 uA, range H | 76.69 | 116.1 | 144.9 | at least 50 mV | extracted |
+| amplitude_l_low | ITUNE 0.5 uA, range L | 87.65 | 96.12 | 103.4 | 80 to 120 mV | extracted |
+| amplitude_h_high | ITUNE 32 uA, range H | 100.7 | 107.7 | 116.8 | 80 to 120 mV | extracted |
+| startup_l_low | ITUNE 0.5 uA, range L | 63.45 | 81.85 | 89.36 | at most 100 cycles | extracted |
+| startup_h_high | ITUNE 32 uA, range H | 28.68 | 49.7 | 76.17 | at most 100 cycles | extracted |
+| overshoot_l_low | ITUNE 0.5 uA, range L | 1 | 1.002 | 1.007 | at most 1.3 | extracted |
+| overshoot_l_top | ITUNE 32 uA, range L | 1.013 | 1.06 | 1.066 | at most 1.3 | extracted |
+| overshoot_h_high | ITUNE 32 uA, range H | 1 | 1 | 1.002 | at most 1.3 | extracted |
+| settle_l_low | ITUNE 0.5 uA, range L | 63.45 | 81.85 | 89.36 | at most 100 cycles | extracted |
+| settle_h_high | ITUNE 32 uA, range H | 28.68 | 49.7 | 76.17 | at most 100 cycles | extracted |
+| quad_thd | 800 kHz, range H, stretch | 0.3493 | 0.8052 | 1.13 | at most 1.5 % | extracted |
 
 The sign-off simulates the drawn CCCTA core and capacitor bank from their extracted netlists and
 the bias mirror, references, amplitude loop and buffers from their schematics ("extracted" in the
@@ -184,7 +222,7 @@ stays at 1.06 or less, except at ITUNE 0.5 uA in range H at ff_hot (1.24).
 
 RANGE may change while the oscillator runs. The capacitor bank switches three further units of
 C_H onto Y and Z in range L, and the amplitude loop switches its integrator, hold and timer
-capacitors with it. V1 is back within 10 % of its final amplitude @RECOVER@ cycles after a change
+capacitors with it. V1 is back within 10 % of its final amplitude 36 to 51 cycles after a change
 from H to L or from L to H at ITUNE 8 uA (rangeswitch bench). A switched plate that opens at a
 positive peak of Y floats down to about -0.2 V at the troughs, where its switch leaks 44 to 50 nS
 at 85 C for a millisecond or more after a change to range H. The rangeswitch bench includes one
@@ -209,8 +247,41 @@ figure, which a drawn mirror could cut.
 
 ## Model
 
-@MODEL@
+The Python model in `model/` reaches what the sign-off cannot simulate: the whole ITUNE range of
+both bands, long spectra, the amplitude loop's settling over the tuning range and a noise
+estimate. It takes every parameter from block benches at the same corner (the core's two-port
+between Y and Z with the real X buffer and the buffers as loads, Rx and gm at swings up to
+180 mV, the bank in both ranges, the bias ratios, the opened amplitude loop, the core's transfer
+curves and the noise currents into Y and Z), with the drawn cells from their extraction.
+
+| Effect | Model | Agreement with the transistors |
+|---|---|---|
+| frequency | roots of the full characteristic equation of the two-node loop with the terminal parasitics, bank and switches, Rx and gm at the run's swing | within 0.78 to 1.23 % of the whole macro at ITUNE 0.5 and 32 uA in range H and 8 uA in range L, worst over the five corners (model bench) |
+| quadrature and amplitude error | V1/V2 = -Yz/y21, k1 = w0 Rx C2 with the losses at Z | phase error at 800 kHz 0.35 to 1.34 deg over the five corners, against 0.32 to 1.01 deg between the fundamentals of the quad trim, and V1/V2 0.920 to 1.047 against 0.930 to 1.053 (model bench and quad bench, nominal) |
+| amplitude-loop settling | envelope equation with the detector, droop, integrator, clamps, preset and holds | cycles90 within 20 % at 18 of 24 points of the osc grid, worst 45 against 30 cycles (ff_hot, 8 uA, range L) |
+| long spectra | the two-state equation with the conveyor's and OTA's transfer curves, 400 cycles | THD 0.49 to 1.11 % in band, against 0.35 to 1.09 % from the osc grid, with the buffer's own distortion left out |
+| noise | noise currents into Y and Z from `.noise` on the opened loop, turned into phase noise by the two-integrator relation | an estimate only: ngspice has no periodic noise analysis |
+
+The noise estimate at a 10 kHz offset is -83.4 to -90.2 dBc/Hz at ITUNE 8 uA in range H over the five
+corners, short of the stretch goal of -110 dBc/Hz. The white noise currents into Y (about
+6 pA/sqrt(Hz)) dominate it, and flicker noise, which moves the bias currents and so w0, is left
+out, so the true figure is worse. The sweep and the settling comparison are recorded in
+`doc/model.rst`.
 
 ## Limitations
 
-@LIMITS@
+The open items of the sign-off's pending list, as they stand:
+
+- The start is slow at the bottom of range H. From a supply ramp V1 reaches 90 % of its final
+  amplitude after 107 cycles at ITUNE 0.5 uA and 105 cycles at 2 uA at tt, and 166 cycles at
+  0.5 uA at ss_cold (osc grid). The integrator starts several millivolts off its balance there,
+  and the error decays through the loop's integral zero, which falls with ITUNE. Three changes
+  were tried and none is in the circuit (design failures, slow start at the bottom of range H).
+  The start-up row of the specification, at ITUNE 8 uA, is met.
+- At ITUNE 32 uA, which runs above range H, and the low supply, devices of the conveyor's high
+  slice leave saturation at the peak of a 110 mV swing, by up to 41 mV at ff, 1.71 V, 85 C and
+  10 mV at ss_cold (headroom bench). The oscillator keeps its amplitude and a THD under 1 % there.
+- The stretch goals are not met: THD at 200 kHz in range H reads 0.59 to 0.68 % against 0.5 %, and
+  the noise estimate reads -83.4 to -90.2 dBc/Hz against -110 dBc/Hz.
+- At ITUNE 0.5 uA in range H at ff_hot the start overshoots by 1.24 (osc grid), inside the 1.3
+  that the start-up rows allow elsewhere but not covered by a row.
