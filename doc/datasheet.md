@@ -189,8 +189,8 @@ ITUNE at the band edges, each corner at its own supply and temperature:
 
 ITUNE is therefore meant to be trimmed on the chip, for instance by a current DAC in a frequency
 loop, and not set open loop. Every corner keeps margin inside 0.5 to 32 uA: range H reaches 102 to
-165 kHz at 0.5 uA and 1.15 to 1.65 MHz at 32 uA, range L 27 to 45 kHz and 308 to 448 kHz. Mismatch
-moves the frequency at a fixed ITUNE by up to 6 % (quad trim, ff_cold). The model is within 1.2 %
+165 kHz at 0.5 uA and 1.15 to 1.65 MHz at 32 uA, range L 27 to 45 kHz and 308 to 447 kHz. Mismatch
+moves the frequency at a fixed ITUNE by up to 6 % (quad trim, ff_cold). The model is within 1.3 %
 of the transistors at every corner (model bench), so its sweep can stand in for a trim table.
 
 ## Power-up
@@ -216,7 +216,7 @@ its final amplitude (cycles90) after:
 
 The start is slow at the bottom of range H, because the loop's integral zero falls with ITUNE and
 the integrator starts several millivolts off its balance there. The overshoot of the envelope
-stays at 1.06 or less, except at ITUNE 0.5 uA in range H at ff_hot (1.24).
+stays at 1.07 or less, except at ITUNE 0.5 uA in range H at ff_hot (1.24).
 
 ## RANGE changes
 
