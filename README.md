@@ -59,7 +59,11 @@ clone of commit 2e8e0d6 on 2026-12-26 (`bash .ci/run`, `signoff run signoff/piaz
 which simulates the drawn core and capacitor bank from their extraction and the other blocks
 (bias, references, amplitude loop, buffers) from their schematics, at the five corners of the
 limits with three fixed mismatch seeds on the rows that sample. Every row of the specification
-and every own row is met there, and SIGNOFF PASS is its verdict for all three configurations.
+and every own row is met there, and SIGNOFF PASS is its verdict for all three configurations. The
+exception is the start-up row, which the sign-off runs at ITUNE 8 uA only, although the row names
+no ITUNE. At the bottom of range H it is missed: from a supply ramp V1 reaches 90 % of its final
+amplitude after 166 cycles at ITUNE 0.5 uA at ss_cold (osc grid of `make datasheet` on commit
+dc5ba96), and the miss is on the pending list.
 Of the stretch rows, thd_stretch and noise_stretch are missed and quad_thd is met. vcm_pm is read
 on the X buffer's schematic. The last sweep of every bench on
 the schematic (commit ce0dfaf, in the history of this file) came before the output buffer's
@@ -78,7 +82,7 @@ wider sink and the amplitude loop's offset and range L changes, and was not repe
 | amplitude | 80 to 120 mV | 106.5 (ff cold) | met |
 | thd | at most 1.5 % | 0.6798 (ff hot) | met |
 | thd_stretch | at most 0.5 % | 0.6798 (ff hot) | missed (stretch) |
-| startup | at most 100 cycles | 74.26 (ff hot sample 3) | met |
+| startup | at most 100 cycles | 74.26 (ff hot sample 3) | met at ITUNE 8 uA, missed at the bottom of range H (pending) |
 | loop_pm | at least 45 deg | 67.95 (tt sample 2) | met |
 | vcm_pm | at least 60 deg | 74.7 (ff cold) | met |
 | supply | at most 750 uA | 334.9 (tt) | met |

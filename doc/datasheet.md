@@ -45,14 +45,16 @@ the OTA's quiet reference VREF.
 |---|---|---|
 | VDD | supply | 1.71 to 1.89 V |
 | VSS | supply | ground |
-| ITUNE | current input | tuning current, 0.5 to 32 uA, sunk by the macro, pin near 0.5 to 0.65 V |
+| ITUNE | current input | tuning current, 0.5 to 32 uA, sunk by the macro, pin voltage rising with ITUNE |
 | IREF | current input | bias reference, 10 uA, sunk by the macro |
 | RANGE | digital input | high selects band H, low selects band L |
 | V1 | analog output | in-phase output, 100 mV peak, drives 5 pF |
 | V2 | analog output | quadrature output, lags V1 by 90 degrees, drives 5 pF |
 
 ITUNE and IREF must come from high-impedance sources. The testbenches feed them through
-1 Gohm and 1 pF.
+1 Gohm and 1 pF. Both must be present as the supply rises. A start with ITUNE arriving after the
+supply misses the start-up row. No testbench records the ITUNE pin voltage, so the compliance that
+a source or DAC needs at the top of the tuning range is not given here.
 
 ## Operating conditions
 
@@ -63,6 +65,7 @@ ITUNE and IREF must come from high-impedance sources. The testbenches feed them 
 | ITUNE | 0.5 | | 32 | uA |
 | IREF | | 10 | | uA |
 | Load on V1 and V2 | | | 5 | pF |
+| Supply ramp, 0 to 1.71 V, with ITUNE and IREF rising with it | | | 5 | us |
 
 ## Electrical characteristics
 
@@ -188,20 +191,24 @@ ITUNE at the band edges, each corner at its own supply and temperature:
 | ff_hot (1.89 V, 85 C) | 0.694 uA | 9.41 uA | 0.807 uA | 10.4 uA |
 
 ITUNE is therefore meant to be trimmed on the chip, for instance by a current DAC in a frequency
-loop, and not set open loop. Every corner keeps margin inside 0.5 to 32 uA: range H reaches 102 to
-165 kHz at 0.5 uA and 1.15 to 1.65 MHz at 32 uA, range L 27 to 45 kHz and 308 to 447 kHz. Mismatch
-moves the frequency at a fixed ITUNE by up to 6 % (quad trim, ff_cold). The model is within 1.3 %
-of the transistors at every corner (model bench), so its sweep can stand in for a trim table.
+loop, and not set open loop. Without mismatch every corner keeps margin inside 0.5 to 32 uA: range
+H reaches 102 to 165 kHz at 0.5 uA and 1.15 to 1.65 MHz at 32 uA, range L 27 to 45 kHz and 308 to
+447 kHz. Mismatch also moves the frequency at a fixed ITUNE. Three samples at ff_cold in the quad
+trim moved it by up to 6 %, which is what those samples read and not a bound, and with mismatch the
+bottom of range L at ff_cold has been seen above 50 kHz at 0.5 uA. The model is within 1.3 % of
+the transistors at every corner (model bench), so its sweep can stand in for a trim table.
 
 ## Power-up
 
-At power-up a hold ties Y, Z and VREF to X (Y 50 mV above it) until a timer has run for about
-6 us on the smaller of IDET/64 and IAGC/16, so the hold outlasts the supply ramp and the settling
-of the ITUNE pin. The amplitude loop's integrator is then held for about 4 us at ITUNE 8 uA at a
-preset 8.5 mV above VDD/2, close to its balance, while the peak detectors find the first swing.
-The oscillation starts at about 0.5 to 0.7 of its final amplitude, and the loop brings V1 to its
-final value without clipping. Counted from the start of a 5 us supply ramp, V1 reaches 90 % of
-its final amplitude (cycles90) after:
+At power-up a hold ties Y, Z and VREF to X (Y 50 mV above it) until a timer has run for about 6 us
+on the smaller of IDET/64 and IAGC/16, so the hold outlasts a 5 us supply ramp and the settling of
+the ITUNE pin. The amplitude loop's integrator is then held for about 4 us at ITUNE 8 uA at a preset
+8.5 mV above VDD/2, close to its balance, while the peak detectors find the first swing. The
+oscillation starts at about 0.5 to 0.7 of its final amplitude, and the loop brings V1 to its final
+value without clipping. The hold is timed and not released by the supply, so the start-up figures
+hold only for a supply that rises within 5 us. From a 100 us or 1 ms ramp the start clips, and V1
+stays above its specified amplitude for hundreds of cycles. Counted from the start of a 5 us supply
+ramp, V1 reaches 90 % of its final amplitude (cycles90) after:
 
 | ITUNE, range | ss_cold | tt | ff_hot |
 |---|---|---|---|
@@ -220,13 +227,14 @@ stays at 1.07 or less, except at ITUNE 0.5 uA in range H at ff_hot (1.24).
 
 ## RANGE changes
 
-RANGE may change while the oscillator runs. The capacitor bank switches three further units of
-C_H onto Y and Z in range L, and the amplitude loop switches its integrator, hold and timer
-capacitors with it. V1 is back within 10 % of its final amplitude 36 to 51 cycles after a change
-from H to L or from L to H at ITUNE 8 uA (rangeswitch bench). A switched plate that opens at a
-positive peak of Y floats down to about -0.2 V at the troughs, where its switch leaks 44 to 50 nS
-at 85 C for a millisecond or more after a change to range H. The rangeswitch bench includes one
-such change.
+RANGE may change while the oscillator runs. The capacitor bank switches three further units of C_H
+onto Y and Z in range L, and the amplitude loop switches its integrator, hold and timer capacitors
+with it. V1 is back within 10 % of its final amplitude 36 to 51 cycles after a change from H to L or
+from L to H at ITUNE 8 uA, made 150 cycles into the previous range (rangeswitch bench), and takes
+longer after a longer stay. In the first cycles after a change from H to L, V1 swings to several
+times its final amplitude. A switched plate that opens at a positive peak of Y floats down to about
+-0.2 V at the troughs, where its switch leaks 44 to 50 nS at 85 C for a millisecond or more after a
+change to range H. The rangeswitch bench includes one such change.
 
 ## Area
 
@@ -277,7 +285,7 @@ The open items of the sign-off's pending list, as they stand:
   0.5 uA at ss_cold (osc grid). The integrator starts several millivolts off its balance there,
   and the error decays through the loop's integral zero, which falls with ITUNE. Three changes
   were tried and none is in the circuit (design failures, slow start at the bottom of range H).
-  The start-up row of the specification, at ITUNE 8 uA, is met.
+  The start-up row of the specification is missed there. It is met at ITUNE 8 uA.
 - At ITUNE 32 uA, which runs above range H, and the low supply, devices of the conveyor's high
   slice leave saturation at the peak of a 110 mV swing, by up to 41 mV at ff, 1.71 V, 85 C and
   10 mV at ss_cold (headroom bench). The oscillator keeps its amplitude and a THD under 1 % there.
