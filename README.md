@@ -150,11 +150,12 @@ and ss_cold). The ss_cold detector reference is VDD/18 at 1.71 V, 95 mV.
 
 ### Run time
 
-The CI run on a clean clone of commit 2e8e0d6 took 2797 s on 8 cores, well over the budget of
-30 minutes, which is on the pending list. Its rows took 2372 s and the two planted faults 329 s.
-The same rows had taken 1613 s in a `signoff run` of commit 70e4d4f a few hours earlier on the
-same machine: every run took 30 to 100 % longer in the CI run. Job minutes of each bench (the
-time from a run's deck to its last output, summed over the runs of the CI run of commit 2e8e0d6):
+CI is over its budget of 30 minutes on 8 cores and 180 CPU minutes, which is on the pending list.
+The CI run on a clean clone of commit f9c0694 with an empty HOME, timed by bash's `time`, took
+34.8 minutes of wall time and 229.8 CPU minutes (227.8 user, 2.0 sys). The rows of the whole macro
+took 1636 s of it and its two planted faults 329 s. Job minutes of each bench (the time from a
+run's deck to its last output, summed over the runs of the CI run of commit 2e8e0d6, which took
+2797 s):
 
 | Bench | Runs | Job minutes | Per run |
 |---|---|---|---|
@@ -201,7 +202,7 @@ these is part of CI. The model needs numpy and scipy, which `make deps` installs
 | `model/` | the Python model: frequency, quadrature, amplitude-loop settling, noise estimate, long spectra, the parameter file and the sweep |
 | `layout/` | the klayout.db script that draws `cccta` and `capbank` from Magic's device cells, the script of the layout picture and the area estimate |
 | `sine/` | the extractors (frequency, phase, amplitude, cycles90, overshoot, settling, range changes, THD, loop gain), the deck runner, the plots and the datasheet's plot and table script |
-| `tests/` | pytest tests of the extractors, the trim search and the model on synthetic records; `tests/faults/` holds the planted faults |
+| `tests/` | pytest tests of the extractors, the trim search and the model on synthetic records; `tests/cases/` holds the planted faults |
 | `signoff/` | the locked limits, the configuration of the whole macro, the analog configurations of the two drawn cells and the pending list; `signoff/crossings/` adds the crossing corners for `make crossings` |
 | `doc/` | datasheet, design review, design failures, crossings, and the figures |
 
